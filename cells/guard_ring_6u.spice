@@ -1,0 +1,4 @@
+* guard_ring_6u: substrate-tap guard ring
+* Written by sauce.netlist from the circuit's topology; do not edit.
+.subckt guard_ring_6u VSS WELL
+.ends

@@ -1,0 +1,117 @@
+====================
+sauce design review
+====================
+
+1 Findings R1 to R10
+====================
+
+The plan of the weight stage went through one design review before any design work. It found ten faults, R1 to R10, and the plan was changed for each of them without easing a requirement (*Design review of the sauce plan*). Steps named below are those of the order of work in *sauce architecture*, section 15.
+
+Step 1 is in progress. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples. Nothing from later steps is built yet.
+
+The table gives each finding with the case that fails, its severity, the fix taken in the plan and the test or run that checks it.
+
+.. list-table:: Design-review findings
+   :header-rows: 1
+   :widths: 5 8 27 32 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - high
+     - The mismatch samples of rows 1 and 2 with their corners and faults need about 377 CPU minutes, about 189 minutes on two cores against the 60 minutes of CI.
+     - Budgets are counts of clock periods (*sauce architecture*, section 11). Row 2 runs one transient of about 25 periods per corner or sample and composes the other trim points. Row 1 runs 23 periods, with 10 mismatch samples in CI and more through ``make mc``. reltol is chosen by comparing 1e-3 with 1e-4 at one point.
+     - Not built yet. Step 6 adds the CPU seconds printed by every bench run and the comparison of the composed grid with the full 120-point grid. Step 7 adds a timed ``.ci/run`` on two cores.
+   * - R2
+     - medium
+     - ngspice adds transient noise only through trnoise and trrandom sources, so a transient noise bench on the extracted stage reads almost nothing and meets the 200 uV stretch row falsely.
+     - Output noise is computed from the sampled-noise terms with the extracted capacitances plus the op-amp's .noise over the phase-2 loop bandwidth. trnoise stays in the schematic study with explicit noisy resistors for the switches. The datasheet states that transient noise leaves out device noise.
+     - Not built yet. Step 9 adds the noise bench and its comparison with the trnoise study of step 3.
+   * - R3
+     - medium to high
+     - The n-well plates of every series unit have a junction to substrate that neither the device model nor Magic's extraction holds, about 450 fF per summing node. Beta falls from 0.49 to about 0.4 in silicon, so rows 3 and 5 read optimistic.
+     - The simulated netlist carries one ddnwpsub junction per drawn well, from its area and perimeter at its bias, handed to ``signoff`` as ``extracted = "path"``. Wells on one net are merged. The op-amp is sized for beta 0.4.
+     - Not built yet. Step 2 adds the extraction with well junctions. Step 7 adds the check of the summing-node capacitance against a hand count of the wells and runs rows 3 and 5 on that netlist.
+   * - R4
+     - medium
+     - A plain two-stage op-amp at 1.2 V reaches at most 54.5 dB, while row 3 at beta 0.4 needs 68 to 69 dB.
+     - A telescopic cascoded first stage and a common-source second stage, sized for at least 69 dB at ss_hot, with headroom checked at ss and 1.08 V.
+     - Not built yet. Step 5 adds the op-amp equations compared with ngspice AC, and rows 3 and 4 at the three corners.
+   * - R5
+     - medium
+     - Well spacing and taps make a series unit of 52 fF take about 92 um2 (0.57 fF/um2), against about 1.24 fF/um2 for a spaced cap_cmim, so the MOS array is the larger one.
+     - Density is computed per series unit with the well rules. Wells are merged by net and the node-A switches are placed in the gaps before the unit size is fixed. The stretch area comparison measures the result.
+     - Not built yet. Step 3 adds the density figure of the density and unit-size study. Step 9 adds the cap_cmim comparison.
+   * - R6
+     - high
+     - The halved-capacitor fault planted alike in both halves makes an even-order error that cancels in the differential output. Row 1 then fails only at ss_hot, by 0.2 dB, and not at all at VCM 0.7 V.
+     - The fault halves the output-side capacitor of every feedback unit of the P half only (47.0, 44.9 and 50.5 dB). The stage input is set for 0.6 Vpp differential output at the weight 15/16.
+     - Not built yet. Step 7 adds the ``[[fault]]`` entry for row 1.
+   * - R7
+     - medium
+     - Tying the bias node to ground does nothing, because node A already resets to VSS. Tying node A to VCM instead removes the signal path, so row 1 fails for the wrong reason.
+     - The fault moves the source of the node-A reset switches from VSS to VCM. The schematic gives 74.9, 75.0 and 74.5 dB, so row 1 is expected to pass. Unless the extracted run fails it, the fault stays a listed miss with this analysis.
+     - Not built yet. Step 7 adds the ``[[fault]]`` entry, listed as a miss with its figures.
+   * - R8
+     - medium
+     - The bias equals VCM. A 0.9 V bias would put node A at -0.3 V, where its reset switch conducts and drains it within a phase, and 0.3 V needs a reset level that no port supplies.
+     - The bias is VCM, allowed from 0.55 to 0.75 V. A value outside raises ValueError naming the parameter, its value and the range.
+     - Step 1, in progress. ``tests/test_primitives.py`` checks a value just inside and just outside each end of the range.
+   * - R9
+     - medium
+     - Rows 3 and 4 had no probe point. Around the extracted op-amp alone, the summing nodes and node A have no DC path, so the op-amp sits at a rail.
+     - Rows 3 and 4 run on the extracted op-amp in a deck that rebuilds the phase-2 network at full-scale code. Every capacitor of it is shunted by a resistor with one common time constant of about 1 ms.
+     - Not built yet. Step 5 adds the loop-gain bench. Step 7 compares its beta with the hand count of R3.
+   * - R10
+     - medium
+     - At ss and -40 C with VCM near 0.54 V, the capacitors alone give 59.2 dB and a transmission gate reaches 115 kOhm.
+     - VCM is a fixed 0.6 V reference at every corner and crossing. The crossings run outside CI before the corners close, and each failure becomes a row or a pending item.
+     - Not built yet. Step 7 adds the crossing runs.
+
+2 Later cases C1 and C2
+=======================
+
+Two further cases come from a second reading of the plan, with nothing simulated. Each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2.
+
+2.1 Output load
+---------------
+
+Neither the plan nor the specification gives OUTP and OUTN a load. In use each output drives the input array of a second weight stage. At code 15 that array is 15 series units of 52 fF with 15 input-side wells of 10 to 13 fF, which adds 0.93 to 0.98 pF (about 0.95 pF) per output. The op-amp's own phase-2 load is the feedback capacitor through 1 - beta (16 units at beta 0.4, about 0.50 pF) plus about 19 output-side wells (0.19 to 0.25 pF), about 0.7 pF in all.
+
+The Miller capacitor sets the loop's unity-gain frequency beta*GBW, and the load sets the output pole p2, which falls by 1.65/0.7 = 2.36. A two-pole estimate with crossover at wc gives these margins::
+
+   open output (55 deg)  wc/p2 = tan 35 = 0.70      beta*GBW/p2 = 0.70 * sqrt(1 + 0.70^2) = 0.85
+   1.65 pF load          beta*GBW/p2 = 0.85 * 2.36 = 2.01    x * sqrt(1 + x^2) = 2.01 gives x = wc/p2 = 1.26
+                         PM = 90 - atan(1.26) = 38.5 deg  (38.2 deg with a factor of 2.4)
+
+The case holds for the plan. Row 4 would pass at 55 degrees with the outputs open and fall to about 38 degrees in use, and row 5 would be read on a faster output than the stage has in use.
+
+2.2 Common-mode loop
+--------------------
+
+The op-amp carries a CMFB loop (*sauce architecture*, section 4). Rows 1 to 5 read only the differential output and row 6 reads current, and no row reads OUTP + OUTN. A common-mode loop with 15 degrees of margin, or an output common-mode error of 80 mV, therefore cancels in every figure and the stage signs off. The case holds for the plan as written.
+
+2.3 Rules and status
+--------------------
+
+The table gives the rule taken for each case and its status. Pending items are those of *sauce architecture*, section 14.
+
+.. list-table:: Later cases
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - ID
+     - Failing case
+     - Rule taken
+     - Status
+   * - C1
+     - With no output load, rows 4 and 5 are signed off with open outputs. A second weight stage at code 15 adds about 0.95 pF per output and drops a 55 degree margin to about 38 degrees.
+     - Every stage, gain and loop-gain bench loads each output with at least one full-scale input array with its wells, about 1 pF.
+     - Not built yet. The op-amp and weight stage come in steps 5 to 7. The rule is on the pending list.
+   * - C2
+     - No row reads the common-mode loop or the output common-mode level, so a CMFB loop with 15 degrees of margin or an 80 mV common-mode error cancels and signs off.
+     - Project rows for common-mode loop phase margin in both phases, and for output common-mode error and settling at every corner.
+     - Not built yet. The rules are on the pending list.

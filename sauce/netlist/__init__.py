@@ -1,0 +1,60 @@
+# ==============================================================================
+# sauce/netlist/__init__.py        SPICE writers for the catalogue cells
+# ==============================================================================
+"""Netlists written from each circuit's topology, never from the layout.
+
+Two flavours are written. The simulation netlist holds the transistors only
+and is the schematic of signoff's LVS. The kit-LVS netlist adds the tap
+devices that the kit's KLayout deck extracts.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: tuple[str, ...]
+    params: dict[str, str] = field(default_factory=dict)
+
+    def line(self) -> str:
+        values = " ".join(f"{key}={value}" for key, value in self.params.items())
+        return f"{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: tuple[str, ...]
+    devices: list[Device] = field(default_factory=list)
+    taps: list[Device] = field(default_factory=list)
+    title: str = ""
+
+    def text(self, kit_lvs: bool = False) -> str:
+        lines = [f"* {self.name}: {self.title}".rstrip(": "),
+                 "* Written by sauce.netlist from the circuit's topology; do not edit.",
+                 f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.line() for device in self.devices]
+        if kit_lvs:
+            lines += [tap.line() for tap in self.taps]
+        lines += [".ends", ""]
+        return "\n".join(lines)
+
+
+def um(value: float) -> str:
+    return f"{value:g}u"
+
+
+def mos(name: str, model: str, drain: str, gate: str, source: str, bulk: str, w: float, l: float) -> Device:
+    return Device(name, model, (drain, gate, source, bulk), {"w": um(w), "l": um(l), "ng": "1"})
+
+
+def ntap(name: str, well: str, area: float, perimeter: float) -> Device:
+    return Device(name, "ntap1", (well, well), {"A": f"{area:.4g}p", "P": um(perimeter)})
+
+
+def ptap(name: str, substrate: str, area: float, perimeter: float) -> Device:
+    return Device(name, "ptap1", (substrate, substrate), {"A": f"{area:.4g}p", "P": um(perimeter)})

@@ -1,0 +1,15 @@
+# ==============================================================================
+# sauce/primitives/__init__.py     layout primitives of the library
+# ==============================================================================
+"""Layout primitives. Importing this package activates the sauce PDK."""
+
+import gdsfactory as gf
+
+from sauce.tech import LAYER
+
+PDK = gf.Pdk(name="sauce_sg13g2", layers=LAYER, cells={}, cross_sections={})
+PDK.activate()
+
+from sauce.primitives.moscap import guard_ring, moscap, moscap_parallel, moscap_series  # noqa: E402
+
+__all__ = ["guard_ring", "moscap", "moscap_series", "moscap_parallel"]

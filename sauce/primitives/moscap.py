@@ -1,0 +1,235 @@
+# ==============================================================================
+# sauce/primitives/moscap.py       guard ring and MOS capacitor cells
+# ==============================================================================
+"""guard_ring, moscap, moscap_series and moscap_parallel.
+
+Every cell sits in a closed p+ substrate-tap ring on Metal1. A capacitor core
+is one sg13_lv_pmos with its gate contacted above the channel and its source
+and drain tied to an n-well tap ring around it; the core's well is the bottom
+plate.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import gdsfactory as gf
+
+from sauce.devices import SD_EXTENSION, mos_body, snap
+from sauce.primitives import params
+from sauce.primitives.draw import (METAL2, TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, place_body,
+                                   rect, shift, tap_ring, via1)
+from sauce.tech import LAYER
+from sauce.tech.rules import rule
+
+# gate head above the channel, measured from the top of Activ
+HEAD_CONTACT = 0.26
+HEAD_POLY = 0.49
+HEAD_METAL = (0.195, 0.485)
+GATE_VIA = 0.34
+
+# half width that gives a short gate bar the M1.d area
+BAR_MIN_HALF = 0.18
+
+# tap ring clearances around a core
+RING_GAP = 0.36
+RING_GAP_TOP = 0.75
+
+# substrate ring clearance from any well: NW.f plus margin
+WELL_TO_RING = 0.30
+
+SWITCH_LAYOUT = {"jog": 0.45, "lift": 0.40}
+
+
+@dataclass(frozen=True)
+class Core:
+    activ: Box
+    ring: Box       # outer edge of the n-well tap ring
+    nwell: Box
+    gate_bar: Box
+    gate_via: tuple[float, float]
+    ring_via_y: float
+
+
+def gate_head(component: gf.Component, dx: float, dy: float, w: float, l: float) -> Box:
+    """Poly head, contacts and Metal1 bar above a channel; returns the bar."""
+    size = rule("Cnt.a")
+    centre = SD_EXTENSION + l / 2
+    half = max(l, size + 2 * rule("Cnt.d")) / 2
+    neck = HEAD_CONTACT - rule("Cnt.d")
+    rect(component, LAYER.GATPOLY, (dx + SD_EXTENSION, dy + w, dx + SD_EXTENSION + l, dy + w + neck))
+    rect(component, LAYER.GATPOLY, (dx + centre - half, dy + w + neck, dx + centre + half, dy + w + HEAD_POLY))
+    inner = half - rule("Cnt.d")
+    contacts_along(component, (dx + centre - inner, dy + w + HEAD_CONTACT,
+                               dx + centre + inner, dy + w + HEAD_CONTACT + size))
+    reach = max(inner + rule("M1.c1"), BAR_MIN_HALF)
+    bar = (dx + centre - reach, dy + w + HEAD_METAL[0], dx + centre + reach, dy + w + HEAD_METAL[1])
+    rect(component, LAYER.METAL1, bar)
+    return bar
+
+
+def capacitor_core(component: gf.Component, dx: float, dy: float, w: float, l: float, body: str) -> Core:
+    """One pmos capacitor with its gate head and n-well tap ring."""
+    place_body(component, mos_body("sg13_lv_pmos", w, l, body), dx, dy)
+    width = snap(l + 2 * SD_EXTENSION)
+    bar = gate_head(component, dx, dy, w, l)
+
+    inner = (dx - RING_GAP, dy - RING_GAP, dx + width + RING_GAP, dy + w + RING_GAP_TOP)
+    ring = tap_ring(component, inner, p_type=False)
+    nwell = grow(ring, rule("NW.e"))
+    rect(component, LAYER.NWELL, nwell)
+
+    # source and drain strips down to the ring
+    strip = rule("Cnt.a")
+    for x0 in (rule("Cnt.c"), width - rule("Cnt.c") - strip):
+        rect(component, LAYER.METAL1, (dx + x0, inner[1], dx + x0 + strip, dy))
+
+    gate_via = (snap(dx + SD_EXTENSION + l / 2), snap(dy + w + GATE_VIA))
+    return Core((dx, dy, dx + width, dy + w), ring, nwell, bar, gate_via, gate_via[1])
+
+
+def switch(component: gf.Component, dx: float, dy: float, w: float, l: float, body: str) -> dict:
+    """nmos reset switch: gate head up, source strip down, drain jog right."""
+    place_body(component, mos_body("sg13_lv_nmos", w, l, body), dx, dy)
+    width = snap(l + 2 * SD_EXTENSION)
+    bar = gate_head(component, dx, dy, w, l)
+    strip = rule("Cnt.a")
+    drain_x = width - rule("Cnt.c") - strip
+    pad = VIA_PAD
+    via_x = dx + width + SWITCH_LAYOUT["jog"] - pad / 2
+    via_y = dy + min(w, pad) / 2
+    rect(component, LAYER.METAL1, (dx + drain_x, via_y - pad / 2, via_x + pad / 2, via_y + pad / 2))
+    via1(component, via_x, via_y)
+    return {"gate_bar": bar, "source_x": (dx + rule("Cnt.c"), dx + rule("Cnt.c") + strip),
+            "drain_via": (snap(via_x), snap(via_y)), "activ": (dx, dy, dx + width, dy + w)}
+
+
+def label_box(box: Box, size: float = 0.16) -> Box:
+    """A small square at the centre of a metal shape, for the pin."""
+    x = snap((box[0] + box[2]) / 2)
+    y = snap((box[1] + box[3]) / 2)
+    half = min(size, box[2] - box[0], box[3] - box[1]) / 2
+    return (x - half, y - half, x + half, y + half)
+
+
+def ring_bottom(ring: Box) -> Box:
+    return (ring[0], ring[1], ring[2], ring[1] + TAP_WIDTH)
+
+
+def substrate_ring(component: gf.Component, inner: Box) -> Box:
+    outer = tap_ring(component, inner, p_type=True)
+    pin(component, "VSS", label_box(ring_bottom(outer)))
+    return outer
+
+
+def check_capacitor(w: float, l: float, bias: float, device: str) -> None:
+    params.on_grid("w", params.in_range("w", w, params.WIDTH_RANGE))
+    params.on_grid("l", params.in_range("l", l, params.LENGTH_RANGE))
+    params.in_range("bias", bias, params.BIAS_RANGE, unit="V")
+    params.one_of("device", device, params.DEVICES)
+
+
+def record(component: gf.Component, **values) -> None:
+    for key, value in values.items():
+        component.info[key] = value
+
+
+# ------------------------------------------------------------------------------
+# cells
+# ------------------------------------------------------------------------------
+@gf.cell
+def guard_ring(width: float = 4.0, height: float = 4.0, well_ring: bool = False, body: str = "auto") -> gf.Component:
+    """Closed p+ substrate-tap ring around a width x height box, n-well ring optional."""
+    params.on_grid("width", params.in_range("width", width, params.RING_BOX_RANGE))
+    params.on_grid("height", params.in_range("height", height, params.RING_BOX_RANGE))
+    component = gf.Component()
+    inner: Box = (0.0, 0.0, width, height)
+    if well_ring:
+        ring = tap_ring(component, inner, p_type=False)
+        nwell = grow(ring, rule("NW.e"))
+        rect(component, LAYER.NWELL, nwell)
+        pin(component, "WELL", label_box(ring_bottom(ring)))
+        inner = grow(nwell, WELL_TO_RING)
+    substrate_ring(component, inner)
+    record(component, well_ring=well_ring)
+    return component
+
+
+@gf.cell
+def moscap(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",
+           body: str = "auto") -> gf.Component:
+    """One pmos capacitor: gate TOP, well with source and drain BOT."""
+    check_capacitor(w, l, bias, device)
+    component = gf.Component()
+    core = capacitor_core(component, 0.0, 0.0, w, l, body)
+    substrate_ring(component, grow(core.nwell, WELL_TO_RING))
+    pin(component, "TOP", label_box(core.gate_bar))
+    pin(component, "BOT", label_box(ring_bottom(core.ring)))
+    record(component, w=w, l=l, bias=bias, device=device)
+    return component
+
+
+@gf.cell
+def moscap_series(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",
+                  switch_w: float = 0.5, switch_l: float = 0.13, body: str = "auto") -> gf.Component:
+    """Series unit: two capacitors with gates at node A, nmos reset of A to VSS."""
+    check_capacitor(w, l, bias, device)
+    params.on_grid("switch_w", params.in_range("switch_w", switch_w, params.SWITCH_WIDTH_RANGE))
+    params.on_grid("switch_l", params.in_range("switch_l", switch_l, params.SWITCH_LENGTH_RANGE))
+    component = gf.Component()
+    first = capacitor_core(component, 0.0, 0.0, w, l, body)
+    offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))
+    second = capacitor_core(component, offset, 0.0, w, l, body)
+
+    # reset switch in the gap between the wells
+    x = snap(first.nwell[2] + SWITCH_LAYOUT["lift"])
+    y = snap(first.nwell[1] + SWITCH_LAYOUT["lift"])
+    reset = switch(component, x, y, switch_w, switch_l, body)
+    inner = grow((first.nwell[0], first.nwell[1], second.nwell[2], second.nwell[3]), WELL_TO_RING)
+    source = reset["source_x"]
+    rect(component, LAYER.METAL1, (source[0], inner[1], source[1], y))
+    outer = substrate_ring(component, inner)
+
+    # node A on Metal2
+    half = VIA_PAD / 2
+    via1(component, *first.gate_via)
+    via1(component, *second.gate_via)
+    rect(component, LAYER.METAL2, (first.gate_via[0] - half, first.gate_via[1] - half,
+                                   second.gate_via[0] + half, second.gate_via[1] + half))
+    drain = reset["drain_via"]
+    rect(component, LAYER.METAL2, (drain[0] - half, drain[1] - half, drain[0] + half, first.gate_via[1] + half))
+
+    pin(component, "X", label_box(ring_bottom(first.ring)))
+    pin(component, "Y", label_box(ring_bottom(second.ring)))
+    pin(component, "RST", label_box(reset["gate_bar"]))
+    record(component, w=w, l=l, bias=bias, device=device, switch_w=switch_w, switch_l=switch_l,
+           width_um=outer[2] - outer[0], height_um=outer[3] - outer[1])
+    return component
+
+
+@gf.cell
+def moscap_parallel(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",
+                    body: str = "auto") -> gf.Component:
+    """Parallel pair: C1 well and C2 gate on SIG, C1 gate on BN, C2 well on BP."""
+    check_capacitor(w, l, bias, device)
+    component = gf.Component()
+    first = capacitor_core(component, 0.0, 0.0, w, l, body)
+    offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))
+    second = capacitor_core(component, offset, 0.0, w, l, body)
+    inner = grow((first.nwell[0], first.nwell[1], second.nwell[2], second.nwell[3]), WELL_TO_RING)
+    outer = substrate_ring(component, inner)
+
+    # SIG: ring of C1 to gate of C2 on Metal2
+    half = VIA_PAD / 2
+    ring_x = snap(first.ring[2] - TAP_WIDTH / 2)
+    via1(component, ring_x, first.ring_via_y)
+    via1(component, *second.gate_via)
+    rect(component, LAYER.METAL2, (ring_x - half, first.ring_via_y - half,
+                                   second.gate_via[0] + half, second.gate_via[1] + half))
+
+    pin(component, "SIG", label_box(ring_bottom(first.ring)))
+    pin(component, "BN", label_box(first.gate_bar))
+    pin(component, "BP", label_box(ring_bottom(second.ring)))
+    record(component, w=w, l=l, bias=bias, device=device,
+           width_um=outer[2] - outer[0], height_um=outer[3] - outer[1])
+    return component
