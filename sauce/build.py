@@ -30,6 +30,8 @@ def write_gds(cell: gf.Component, name: str, path: Path) -> Path:
     top.flatten()
     path.parent.mkdir(parents=True, exist_ok=True)
     top.write_gds(path, with_metadata=False)
+    # free the name, so a second build in this process can use it
+    top.delete()
     return path
 
 
@@ -45,7 +47,8 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default="auto", choices=BODIES)
     parser.add_argument("--out", type=Path, default=None, help="GDS folder (default build/gds/BODY)")
-    parser.add_argument("--cells", type=Path, default=ROOT / "cells")
+    parser.add_argument("--cells", type=Path, default=ROOT / "build" / "cells",
+                        help="netlist folder (default build/cells; make cells writes cells/)")
     parser.add_argument("--kit", type=Path, default=ROOT / "build" / "kitlvs")
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)

@@ -1,0 +1,65 @@
+# ==============================================================================
+# Makefile                         build and test every view of sauce
+# ==============================================================================
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+TOOLS  := klayout ngspice magic netgen openvaf signoff
+JOBS   ?= 2
+
+.PHONY: all tools venv views cells check-rings kit-lvs signoff test clean
+
+# ------------------------------------------------------------------------------
+# build
+# ------------------------------------------------------------------------------
+all: tools venv views
+
+tools:
+	for tool in $(TOOLS); do
+	  command -v $$tool >/dev/null || { echo "make: missing tool: $$tool" >&2; exit 1; }
+	done
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+views: venv
+	$(PY) -m sauce.build --body pcell
+	$(PY) -m sauce.build --body gdstk
+
+# refresh the committed netlists from the writers
+cells: venv
+	$(PY) -m sauce.build --body gdstk --cells cells
+
+# ------------------------------------------------------------------------------
+# checks
+# ------------------------------------------------------------------------------
+check-rings: venv
+	$(PY) -m sauce.checks.guard_ring build/gds/pcell/*.gds build/gds/gdstk/*.gds
+
+kit-lvs: venv
+	$(PY) -m sauce.checks.kit_lvs --body pcell -j $(JOBS)
+	$(PY) -m sauce.checks.kit_lvs --body gdstk -j $(JOBS)
+
+signoff:
+	signoff run signoff/primitives.toml
+	signoff run signoff/primitives.toml -D body=gdstk
+
+test: all
+	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory kit-lvs
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,55 @@
+# sauce
+
+sauce (Switched-capacitor Analog Units with Compensated Elements) is a Python
+library of IHP SG13G2 layout primitives and the blocks built from them. Its
+central block is a programmable synapse weight: a fully differential
+switched-capacitor stage at 1.2 V whose capacitors are series-compensated
+sg13_lv_pmos MOS capacitors.
+
+## 1 Set-up
+
+Two commands do all set-up, from the repository's root:
+
+    make          # creates .venv, builds every view of the catalogue
+    make test     # pytest, layout checks, the kit's KLayout LVS, signoff run
+
+`make` exports PDK=ihp-sg13g2 and stops with the missing tool's name when one
+of the tools below is not on PATH.
+
+## 2 Tools
+
+The project needs these tools on PATH and the IHP SG13G2 kit under PDK_ROOT
+(default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| klayout | the kit's PCells, the kit's DRC and LVS decks |
+| ngspice | benches |
+| magic, netgen | signoff's extraction and LVS |
+| openvaf | the Verilog-A model of the weight stage |
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+
+Python packages are pinned in pyproject.toml. gdsfactory is held at 9.45.0,
+the newest release that runs on Python 3.11 (9.51 needs Python 3.12).
+
+## 3 Layout
+
+| Folder | Contents |
+|---|---|
+| sauce/tech | SG13G2 layer map and rule values, named as in the kit's DRC deck |
+| sauce/devices | sg13_lv_pmos and sg13_lv_nmos bodies, from the kit's PCells or drawn by gdstk |
+| sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel |
+| sauce/netlist | SPICE writers that follow each circuit's topology |
+| sauce/checks | guard-ring check, kit LVS runner |
+| cells | committed SPICE netlists of the catalogue |
+| benches | ngspice decks |
+| signoff | configurations, locked limits, the pending list |
+| tests | pytest; tests/cases, tests/fixtures and tests/faults |
+| doc | datasheets, study reports, design review table |
+
+## 4 Sign-off
+
+`signoff run signoff/primitives.toml` judges the catalogue with transistor
+bodies from the kit's PCells; `-D body=gdstk` judges the same cells drawn by
+gdstk. What is not met or not built yet stands in signoff/pending, one row
+each with its reason.
