@@ -108,3 +108,24 @@ def test_gdstk_body_equals_pcell_body(model, w, l):
     drawn = {key: sorted(value) for key, value in draw_body(model, w, l).items()}
     kit = {key: sorted(set(value)) for key, value in pcell_body(model, w, l).items()}
     assert drawn == kit
+
+
+def test_auto_body_falls_back_to_gdstk(monkeypatch):
+    from sauce import devices
+
+    monkeypatch.delenv("SAUCE_BODY", raising=False)
+    monkeypatch.setattr(devices, "KIT_KLAYOUT", Path("/nonexistent/nokit/libs.tech/klayout"))
+    assert devices.resolve_body("auto") == "gdstk"
+    monkeypatch.setenv("SAUCE_BODY", "nokit")
+    with pytest.raises(ValueError, match="SAUCE_BODY"):
+        devices.resolve_body("auto")
+
+
+def test_failed_pcell_run_raises(monkeypatch, tmp_path):
+    from sauce import devices
+
+    monkeypatch.setattr(devices, "CACHE", tmp_path)
+    monkeypatch.setattr(devices, "KIT_KLAYOUT", tmp_path / "nokit")
+    with pytest.raises(RuntimeError, match="KLayout PCell"):
+        devices.pcell_body("sg13_lv_pmos", 3.0, 3.0)
+    assert not list(tmp_path.glob("*.gds"))

@@ -1,0 +1,55 @@
+cv_parallel: incremental capacitance of moscap_parallel against VCM and signal
+* ==============================================================================
+* benches/cv_parallel.sp          moscap_parallel C(V), BN at 0 V, BP at vdd
+* ==============================================================================
+
+* one pair per VCM, SIG at VCM + signal
+Xdut055 sig055 0 bp 0 moscap_parallel
+Xdut060 sig060 0 bp 0 moscap_parallel
+Xdut075 sig075 0 bp 0 moscap_parallel
+Vbp bp 0 {vdd}
+Vsig055 sig055 0 dc 0.55 ac 1
+Vsig060 sig060 0 dc 0.60 ac 1
+Vsig075 sig075 0 dc 0.75 ac 1
+
+.control
+* signal -0.15 V
+alter vsig055 dc = 0.40
+alter vsig060 dc = 0.45
+alter vsig075 dc = 0.60
+ac lin 1 1meg 1meg
+set low = $curplot
+
+* signal 0 V
+alter vsig055 dc = 0.55
+alter vsig060 dc = 0.60
+alter vsig075 dc = 0.75
+ac lin 1 1meg 1meg
+set middle = $curplot
+
+* signal +0.15 V
+alter vsig055 dc = 0.70
+alter vsig060 dc = 0.75
+alter vsig075 dc = 0.90
+ac lin 1 1meg 1meg
+set high = $curplot
+
+* C = -Im(I)/(2 pi f) for 1 V of drive, in fF
+let scale = 1e15 / (2 * pi * 1e6)
+let c055_low  = -imag({$low}.vsig055#branch) * scale
+let c060_low  = -imag({$low}.vsig060#branch) * scale
+let c075_low  = -imag({$low}.vsig075#branch) * scale
+let c055_ff   = -imag({$middle}.vsig055#branch) * scale
+let c060_ff   = -imag({$middle}.vsig060#branch) * scale
+let c075_ff   = -imag({$middle}.vsig075#branch) * scale
+let c055_high = -imag({$high}.vsig055#branch) * scale
+let c060_high = -imag({$high}.vsig060#branch) * scale
+let c075_high = -imag({$high}.vsig075#branch) * scale
+let dc055_pct = 100 * (c055_high - c055_low) / c055_ff
+let dc060_pct = 100 * (c060_high - c060_low) / c060_ff
+let dc075_pct = 100 * (c075_high - c075_low) / c075_ff
+print c055_ff c060_ff c075_ff
+print dc055_pct dc060_pct dc075_pct
+.endc
+
+.end

@@ -1,0 +1,160 @@
+.. ============================================================================
+.. doc/primitives.rst              capacitor primitives and guard ring
+.. ============================================================================
+
+======================================
+sauce primitives: MOS capacitor cells
+======================================
+
+1 Design
+========
+
+Every capacitor of the library is an sg13_lv_pmos in strong inversion. The
+gate is the top plate. Source and drain are tied to an n-well tap ring drawn
+around the device, so the well is the bottom plate and isolates it from the
+substrate. The gate is contacted in a poly head above the channel, and its
+Metal1 bar stays inside the n-well ring. Every cell sits in a closed p+
+substrate-tap ring on Metal1, which carries VSS.
+
+Transistor bodies come from the kit's SG13_dev PCells through KLayout. Where
+KLayout or the PCell library is missing, the same body is drawn with gdstk from
+the rule values in sauce.tech. The two paths give the same rectangles for the
+catalogue's devices, which ``tests/test_primitives.py`` compares shape by shape.
+
+2 Cells
+=======
+
+The cells below are gdsfactory cell functions in ``sauce.primitives``. Ports
+are labelled on Metal1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - guard_ring
+     - VSS, WELL (with ``well_ring``)
+     - closed p+ tap ring around a ``width`` x ``height`` box, optional n-well tap ring inside
+   * - moscap
+     - TOP, BOT, VSS
+     - one pmos capacitor: gate TOP, well with source and drain BOT
+   * - moscap_series
+     - X, Y, RST, VSS
+     - two capacitors with gates joined at node A on Metal2, wells X and Y, nmos switch from A to VSS gated by RST
+   * - moscap_parallel
+     - SIG, BN, BP, VSS
+     - C1 with well SIG and gate BN, C2 with gate SIG and well BP
+
+The generators take the parameters below. A value outside its range raises
+ValueError that names the parameter, its value and the range, and no file is
+written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Allowed
+   * - ``w``, ``l`` (capacitor)
+     - 3 um, 3 um
+     - 1 to 10 um on the 5 nm grid
+   * - ``bias`` (equal to VCM)
+     - 0.6 V
+     - 0.55 to 0.75 V
+   * - ``device``
+     - sg13_lv_pmos
+     - sg13_lv_pmos
+   * - ``switch_w``, ``switch_l`` (moscap_series)
+     - 0.5 um, 0.13 um
+     - 0.15 to 2 um, 0.13 to 1 um
+   * - ``width``, ``height`` (guard_ring)
+     - 4 um, 4 um
+     - 0.5 to 500 um
+   * - ``body``
+     - auto
+     - auto, pcell, gdstk
+
+3 Layout rules taken
+====================
+
+The wells of the two capacitors of a pair belong to different nets, so they
+are placed NW.b1 (1.8 um) apart. The node-A switch of the series unit sits in
+that gap, at least NW.d from both wells. The substrate ring keeps 0.30 um from
+every well, which is NW.f (0.24 um) with margin. The n-well tap ring keeps
+0.36 um from the device's Activ at the sides and 0.75 um above it, which leaves
+room for the gate head and its Metal1 bar at M1.b from the ring.
+
+4 Catalogue
+===========
+
+The catalogue holds each cell at its default and at a second size, W = L =
+6 um (for guard_ring, a 6 um box with the n-well ring). Areas are signoff's
+``CELL.area_um2`` and wiring capacitance its ``CELL.wiring_fF``, from
+``signoff run signoff/primitives.toml`` and the same run with
+``-D body=gdstk``, which gave equal figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Gate area (um2)
+     - Cell area (um2)
+     - Wiring (fF)
+   * - guard_ring
+     - 0
+     - 21.7
+     - 0
+   * - moscap
+     - 9
+     - 43.5
+     - 3.2
+   * - moscap_series
+     - 18 + 0.065
+     - 90.4
+     - 7.2
+   * - moscap_parallel
+     - 18
+     - 90.4
+     - 6.4
+   * - guard_ring_6u
+     - 0
+     - 69.6
+     - 1.8
+   * - moscap_6u
+     - 36
+     - 92.0
+     - 7.3
+   * - moscap_series_6u
+     - 72 + 0.065
+     - 189.2
+     - 15.5
+   * - moscap_parallel_6u
+     - 72
+     - 189.2
+     - 14.4
+
+Magic's extraction holds no well-to-substrate junction, so these cells lack
+about 10 to 13 fF per well at 0.6 V. The project extraction that adds one
+junction per drawn well is a later step and stands on the pending list.
+
+5 Checks
+========
+
+Each cell passes the checks below in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+   * - signoff DRC, LVS, pex, rebuilt netlists, guard-ring fault
+     - ``signoff run signoff/primitives.toml`` and ``-D body=gdstk``
+   * - guard-ring check
+     - ``make check-rings``
+   * - kit's KLayout LVS, deep mode
+     - ``make kit-lvs``
+
+signoff's LVS refuses a schematic with no device, so the bare guard_ring cells
+stand on the pending list with a 'tool:' reason. The kit's KLayout LVS and the
+guard-ring check judge them instead.
