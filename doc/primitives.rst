@@ -156,5 +156,21 @@ Each cell passes the checks below in ``make test``.
      - ``make kit-lvs``
 
 signoff's LVS refuses a schematic with no device, so the bare guard_ring cells
-stand on the pending list with a 'tool:' reason. The kit's KLayout LVS and the
-guard-ring check judge them instead.
+stand on the pending list with a 'tool:' reason. The kit's KLayout deck purges
+a circuit without devices and compares nothing either. For these cells the
+kit-LVS runner says so and runs the label-net check of ``sauce.checks.nets`` in
+its place: every port label must sit on its own net, and every extracted net
+must carry a label, so a cut-off or shorted ring piece fails.
+
+6 Netlists for the kit's deck
+=============================
+
+The kit's KLayout deck extracts an ntap1 or ptap1 device only where a tap
+carries the PCells' markers (the text 'well' on TEXT over an n-well, or the
+Substrate layer with the text 'sub!'). The project's own tap rings carry
+neither, and the deck's extracted netlist of moscap_series holds the three
+transistors and no tap device (``make kit-lvs``, run folder
+build/kitlvs/run/pcell/moscap_series). The kit-LVS netlists in build/kitlvs
+therefore carry no tap device. They differ from cells/ only in writing every
+kit transistor as an M card, because the deck drops a circuit whose
+transistors are X cards.

@@ -4,13 +4,20 @@
 """Netlists written from each circuit's topology, never from the layout.
 
 Two flavours are written. The simulation netlist holds the transistors only
-and is the schematic of signoff's LVS. The kit-LVS netlist adds the tap
-devices that the kit's KLayout deck extracts.
+and is the schematic of signoff's LVS. The kit-LVS netlist is the schematic of
+the kit's KLayout deck. It writes every kit transistor as an M card and adds
+the circuit's taps, which stay empty while the deck extracts no tap device
+from the cells' own tap rings.
 """
 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+
+
+# ngspice needs an X card for the kit's subcircuit models, but the kit's deck
+# reads a transistor only from an M card and drops an X card with its circuit
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 @dataclass
@@ -20,9 +27,12 @@ class Device:
     nets: tuple[str, ...]
     params: dict[str, str] = field(default_factory=dict)
 
-    def line(self) -> str:
+    def line(self, kit_lvs: bool = False) -> str:
+        name = self.name
+        if kit_lvs and self.model in KIT_MOS:
+            name = "M" + name.removeprefix("X")
         values = " ".join(f"{key}={value}" for key, value in self.params.items())
-        return f"{self.name} {' '.join(self.nets)} {self.model} {values}".rstrip()
+        return f"{name} {' '.join(self.nets)} {self.model} {values}".rstrip()
 
 
 @dataclass
@@ -37,9 +47,9 @@ class Circuit:
         lines = [f"* {self.name}: {self.title}".rstrip(": "),
                  "* Written by sauce.netlist from the circuit's topology; do not edit.",
                  f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [device.line() for device in self.devices]
+        lines += [device.line(kit_lvs) for device in self.devices]
         if kit_lvs:
-            lines += [tap.line() for tap in self.taps]
+            lines += [tap.line(kit_lvs) for tap in self.taps]
         lines += [".ends", ""]
         return "\n".join(lines)
 

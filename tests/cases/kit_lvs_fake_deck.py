@@ -34,9 +34,9 @@ if mode == "crash":
     print("ERROR: RuntimeError: fake deck crashed")
     sys.exit(3)
 if mode == "match":
-    shutil.copy(FIXTURES / "kit_lvs_match.log", run_dir / f"{stem}.log")
-    shutil.copy(FIXTURES / "kit_lvs_match.lvsdb", run_dir / f"{stem}.lvsdb")
+    shutil.copy(FIXTURES / "kit_lvs_match_log.txt", run_dir / f"{stem}.log")
+    shutil.copy(FIXTURES / "kit_lvs_match_lvsdb.txt", run_dir / f"{stem}.lvsdb")
 if mode == "mismatch":
-    shutil.copy(FIXTURES / "kit_lvs_mismatch.log", run_dir / f"{stem}.log")
-    shutil.copy(FIXTURES / "kit_lvs_open.lvsdb", run_dir / f"{stem}.lvsdb")
+    shutil.copy(FIXTURES / "kit_lvs_mismatch_log.txt", run_dir / f"{stem}.log")
+    shutil.copy(FIXTURES / "kit_lvs_open_lvsdb.txt", run_dir / f"{stem}.lvsdb")
 sys.exit(0)
