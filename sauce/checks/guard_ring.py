@@ -35,9 +35,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sauce.checks import gds
 from sauce.tech import LAYER
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 SIDES = ("left", "bottom", "right", "top")
 
 
@@ -58,38 +58,6 @@ class Result:
     enclosed: int = 0
     top: str = ""
     rings: tuple[Ring, ...] = ()
-
-
-# ==============================================================================
-# reading
-# ==============================================================================
-def _read(path: Path) -> tuple[kdb.Layout | None, str]:
-    if not path.exists():
-        return None, "no such file"
-    if not path.is_file():
-        return None, "not a regular file"
-    with path.open("rb") as stream:
-        header = stream.read(len(GDS_HEADER))
-    if header != GDS_HEADER:
-        return None, "not a GDS stream (no HEADER record at the start)"
-
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        message = str(error).split(", in file:")[0]
-        return None, f"unreadable GDS ({message})"
-    return layout, ""
-
-
-def _region(layout: kdb.Layout, top: kdb.Cell, layer) -> kdb.Region:
-    number, datatype = tuple(layer)
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    region = kdb.Region(top.begin_shapes_rec(index))
-    region.merge()
-    return region
 
 
 # ==============================================================================
@@ -127,26 +95,21 @@ def _format_box(box: tuple[float, float, float, float]) -> str:
 def check(path) -> Result:
     """Check one GDS file and return the verdict with its counts."""
     path = Path(path)
-    layout, problem = _read(path)
+    layout, problem = gds.read(path)
     if layout is None:
         return Result(False, problem)
-
-    tops = sorted(layout.top_cells(), key=lambda cell: cell.name)
-    if not tops:
-        return Result(False, "no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        return Result(False, f"{len(tops)} top cells ({names}), exactly one expected")
-    top = tops[0]
+    top, problem = gds.single_top(layout)
+    if top is None:
+        return Result(False, problem)
     if top.bbox().empty():
         return Result(False, f"empty layout, top cell {top.name} has no shapes", top=top.name)
 
-    activ = _region(layout, top, LAYER.ACTIV)
-    gatpoly = _region(layout, top, LAYER.GATPOLY)
-    contacts = _region(layout, top, LAYER.CONT)
-    metal1 = _region(layout, top, LAYER.METAL1)
-    psd = _region(layout, top, LAYER.PSD)
-    nwell = _region(layout, top, LAYER.NWELL)
+    activ = gds.region(layout, top, LAYER.ACTIV)
+    gatpoly = gds.region(layout, top, LAYER.GATPOLY)
+    contacts = gds.region(layout, top, LAYER.CONT)
+    metal1 = gds.region(layout, top, LAYER.METAL1)
+    psd = gds.region(layout, top, LAYER.PSD)
+    nwell = gds.region(layout, top, LAYER.NWELL)
 
     gates = gatpoly & activ
     tap = (activ & psd) - nwell

@@ -26,6 +26,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sauce.checks.gds import read, region, single_top
 from sauce.tech import LAYER
 
 CONDUCTORS = (("activ", LAYER.ACTIV), ("cont", LAYER.CONT), ("metal1", LAYER.METAL1),
@@ -68,15 +69,12 @@ def check(gds: Path, spice: Path) -> Result:
     for label, path in (("GDS", gds), ("netlist", spice)):
         if not path.is_file():
             return _fail(f"no {label} file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        return _fail(f"unreadable GDS {gds}: {str(error).splitlines()[0]}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        return _fail(f"{gds.name} holds {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, problem = read(gds)
+    if layout is None:
+        return _fail(f"{gds}: {problem}")
+    top, problem = single_top(layout)
+    if top is None:
+        return _fail(f"{gds}: {problem}")
     try:
         ports, devices = schematic(spice, top.name)
     except ValueError as error:
@@ -84,13 +82,7 @@ def check(gds: Path, spice: Path) -> Result:
     if devices:
         return _fail(f"{top.name} holds {devices} devices; this check is only for cells without any")
 
-    def region(layer) -> kdb.Region:
-        index = layout.find_layer(*tuple(layer))
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(top.begin_shapes_rec(index))
-
-    gates = region(LAYER.GATPOLY) & region(LAYER.ACTIV)
+    gates = region(layout, top, LAYER.GATPOLY) & region(layout, top, LAYER.ACTIV)
     if not gates.is_empty():
         return _fail(f"{top.name} has {gates.count()} gates but its schematic holds no device")
 

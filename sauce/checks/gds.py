@@ -1,0 +1,55 @@
+# ==============================================================================
+# sauce/checks/gds.py              reading a layout for the checks
+# ==============================================================================
+"""GDS reading shared by the layout checks: one top cell, flat regions."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def read(path: Path) -> tuple[kdb.Layout | None, str]:
+    """The layout of a GDS file, or None and the reason it can't be read."""
+    path = Path(path)
+    if not path.exists():
+        return None, "no such file"
+    if not path.is_file():
+        return None, "not a regular file"
+    with path.open("rb") as stream:
+        header = stream.read(len(GDS_HEADER))
+    if header != GDS_HEADER:
+        return None, "not a GDS stream (no HEADER record at the start)"
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        message = str(error).split(", in file:")[0]
+        return None, f"unreadable GDS ({message})"
+    return layout, ""
+
+
+def single_top(layout: kdb.Layout) -> tuple[kdb.Cell | None, str]:
+    """The one top cell of a layout, or None and the reason."""
+    tops = sorted(layout.top_cells(), key=lambda cell: cell.name)
+    if not tops:
+        return None, "no top cell"
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        return None, f"{len(tops)} top cells ({names}), exactly one expected"
+    return tops[0], ""
+
+
+def region(layout: kdb.Layout, top: kdb.Cell, layer) -> kdb.Region:
+    """All shapes of one layer below top, flattened and merged."""
+    number, datatype = tuple(layer)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return kdb.Region()
+    merged = kdb.Region(top.begin_shapes_rec(index))
+    merged.merge()
+    return merged
