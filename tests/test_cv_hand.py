@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/test_cv_hand.py            moscap capacitance against W L Cox
+# tests/test_cv_hand.py            moscap capacitance against drawn gate area
 # ==============================================================================
 import importlib.util
 import re
@@ -10,6 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 EPS_OX = 3.9 * 8.854e-12
 GATE_AREA = 3e-6 * 3e-6
+
+# operating-point table of the architecture: 1152 fF per 100 um2 at 0.6 V,
+# gate below well, cornerMOSlv tt, 27 C
+TABLE_DENSITY = 11.52
 
 # Inversion-layer charge sits below the interface and the p+ gate depletes,
 # both in series with the oxide, and 0.6 V is short of full inversion. The
@@ -48,8 +52,23 @@ def oxide_thickness(parm: Path, corner_lib: Path, section: str = "mos_tt") -> fl
     return float(match.group(1)) * float(factor.group(1))
 
 
-def hand_capacitance_ff(tox: float) -> float:
-    return EPS_OX / tox * GATE_AREA * 1e15
+def hand_capacitance_ff(tox: float, area: float = GATE_AREA) -> float:
+    return EPS_OX / tox * area * 1e15
+
+
+def drawn_gate_area_um2(gds: Path) -> float:
+    """GatPoly over Activ of the built cell, in um2."""
+    from sauce.checks.gds import read, region, single_top
+    from sauce.tech import LAYER
+
+    layout, problem = read(gds)
+    if layout is None:
+        raise ValueError(f"{gds}: {problem}")
+    top, problem = single_top(layout)
+    if top is None:
+        raise ValueError(f"{gds}: {problem}")
+    gate = region(layout, top, LAYER.GATPOLY) & region(layout, top, LAYER.ACTIV)
+    return gate.area() * layout.dbu ** 2
 
 
 def within_band(simulated: float, hand: float) -> bool:
@@ -93,8 +112,24 @@ def test_band_edges(ratio, inside):
 # simulated against hand
 # ==============================================================================
 @pytest.mark.slow
-def test_moscap_at_06v_against_oxide_capacitance(tmp_path):
-    tox = oxide_thickness(MODELS / "sg13g2_moslv_parm.lib", MODELS / "cornerMOSlv.lib")
-    hand = hand_capacitance_ff(tox)
+def test_moscap_at_06v_against_drawn_gate_area(tmp_path):
+    from sauce.build import component, write_gds
+    from sauce.catalogue import entry
+
+    gds = write_gds(component(entry("moscap"), "gdstk"), "moscap", tmp_path / "moscap.gds")
+    area = drawn_gate_area_um2(gds)
+    assert area == pytest.approx(9.0, abs=1e-6)
+
     simulated = run_cv.run("cv_moscap", "tt", out=tmp_path).figures["c060_ff"]
-    assert within_band(simulated, hand), f"{simulated:.1f} fF against {hand:.1f} fF"
+    tox = oxide_thickness(MODELS / "sg13g2_moslv_parm.lib", MODELS / "cornerMOSlv.lib")
+    oxide = hand_capacitance_ff(tox, area * 1e-12)
+    assert within_band(simulated, oxide), f"{simulated:.1f} fF against {oxide:.1f} fF of oxide"
+
+    # the table's density times the drawn area, within 10 %
+    table = TABLE_DENSITY * area
+    assert 0.9 <= simulated / table <= 1.1, f"{simulated:.1f} fF against {table:.1f} fF from the table"
+
+
+def test_missing_gds_has_no_gate_area(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        drawn_gate_area_um2(tmp_path / "missing.gds")
