@@ -1,3 +1,7 @@
+.. ============================================================================
+.. doc/design_review.rst           the plan's review findings and their tests
+.. ============================================================================
+
 ====================
 sauce design review
 ====================
@@ -7,7 +11,7 @@ sauce design review
 
 The plan of the weight stage went through one design review before any design work. It found ten faults, R1 to R10, and the plan was changed for each of them without easing a requirement (*Design review of the sauce plan*). Steps named below are those of the order of work in *sauce architecture*, section 15.
 
-Step 1 is in progress. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples. Nothing from later steps is built yet.
+Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples. Nothing from later steps is built yet.
 
 The table gives each finding with the case that fails, its severity, the fix taken in the plan and the test or run that checks it.
 
@@ -44,7 +48,7 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - medium
      - Well spacing and taps make a series unit of 52 fF take about 92 um2 (0.57 fF/um2), against about 1.24 fF/um2 for a spaced cap_cmim, so the MOS array is the larger one.
      - Density is computed per series unit with the well rules. Wells are merged by net and the node-A switches are placed in the gaps before the unit size is fixed. The stretch area comparison measures the result.
-     - Not built yet. Step 3 adds the density figure of the density and unit-size study. Step 9 adds the cap_cmim comparison.
+     - The drawn series unit at 3 um by 3 um takes 90.4 um2 in its own guard ring (``moscap_series.area_um2`` of ``signoff run signoff/primitives.toml``). Step 3 adds the density figure of the density and unit-size study. Step 9 adds the cap_cmim comparison.
    * - R6
      - high
      - The halved-capacitor fault planted alike in both halves makes an even-order error that cancels in the differential output. Row 1 then fails only at ss_hot, by 0.2 dB, and not at all at VCM 0.7 V.
@@ -59,7 +63,7 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - medium
      - The bias equals VCM. A 0.9 V bias would put node A at -0.3 V, where its reset switch conducts and drains it within a phase, and 0.3 V needs a reset level that no port supplies.
      - The bias is VCM, allowed from 0.55 to 0.75 V. A value outside raises ValueError naming the parameter, its value and the range.
-     - Step 1, in progress. ``tests/test_primitives.py`` checks a value just inside and just outside each end of the range.
+     - Step 1. ``tests/test_primitives.py`` checks a value just inside and just outside each end of the range on all three capacitor cells.
    * - R9
      - medium
      - Rows 3 and 4 had no probe point. Around the extracted op-amp alone, the summing nodes and node A have no DC path, so the op-amp sits at a rail.
