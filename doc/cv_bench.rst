@@ -1,3 +1,7 @@
+.. ============================================================================
+.. doc/cv_bench.rst                C(V) bench of the capacitor cells
+.. ============================================================================
+
 ======================================
 C(V) bench of the MOS capacitor cells
 ======================================
@@ -116,7 +120,7 @@ Mismatch moves the capacitance by 0.1 to 0.2 % (one sigma). In the series unit i
 5 Comparison with other methods
 ===============================
 
-Each bench was compared at VCM 0.6 V and tt with a second method, by ``pytest -m slow tests/test_cv_bench.py tests/test_cv_hand.py``. The hand value is the drawn gate area of 9 um2 times eps_ox / toxo, with toxo = 1.9704 nm from the model card sg13g2_lv_pmos_psp in the kit's sg13g2_moslv_parm.lib (factor sg13g2_lv_pmos_toxo = 1 in section mos_tt of cornerMOSlv.lib) and eps_ox = 3.9 x 8.854e-12 F/m, which gives 17.52 fF/um2.
+Each bench was compared at VCM 0.6 V and tt with a second method, by ``pytest -m slow tests/test_cv_bench.py tests/test_cv_hand.py``. The hand values take the drawn gate area, GatPoly over Activ of the built moscap (9 um2), times eps_ox / toxo or times the density of the operating-point table, with toxo = 1.9704 nm from the model card sg13g2_lv_pmos_psp in the kit's sg13g2_moslv_parm.lib (factor sg13g2_lv_pmos_toxo = 1 in section mos_tt of cornerMOSlv.lib) and eps_ox = 3.9 x 8.854e-12 F/m, which gives 17.52 fF/um2.
 
 .. list-table:: Second methods
    :header-rows: 1
@@ -146,6 +150,10 @@ Each bench was compared at VCM 0.6 V and tt with a second method, by ``pytest -m
      - 104.03 fF
      - W L Cox: 157.7 fF, ratio 0.660
      - ratio 0.5 to 1.05
+   * - cv_moscap c060_ff
+     - 104.03 fF
+     - drawn gate area times 11.52 fF/um2 of the operating-point table: 103.7 fF
+     - ratio 0.9 to 1.1
 
 The series value lies 0.3 % above half the moscap because node A also carries the reset switch's drain junction and gate overlap. The moscap reaches 0.66 of W L Cox at 0.6 V. Inversion-layer charge below the interface and depletion of the p+ gate lie in series with the oxide, and 0.6 V is just above the knee of the C(V) curve. The kit's 10 um by 10 um device gives 0.70 of Cox at 1.2 V (*sauce architecture*, section 3).
 
@@ -196,4 +204,44 @@ A device of 3 um by 3 um then gives 9 x 11.52 = 103.7 fF at 0.6 V. Between 0.3 a
      - 185.66 fF (ss_hot)
      - 111.04 fF at most (one device, ff_cold)
 
-Every corner and every sample meets these minimums with at least 8.8 % of margin, and the mismatch samples with at least 15 %. A pair that lost one of its devices reads at most 111 fF against 155 fF for the parallel form, and the series unit falls open. On the extracted netlist the well of the driven plate adds its junction to substrate, about 10 to 13 fF at 0.6 V, which raises every figure and leaves these cases below their minimums.
+Every corner and every sample meets these minimums with at least 8.8 % of margin, and the mismatch samples with at least 15 %. A pair that lost one of its devices reads at most 111 fF against 155 fF for the parallel form, and the series unit falls open. Magic's extraction holds no well-to-substrate junction. The project extraction of a later step adds about 10 to 13 fF at 0.6 V for the well of the driven plate, which raises every figure and leaves these cases below their minimums.
+
+8 After extraction
+==================
+
+``signoff run signoff/primitives.toml`` runs the three benches on Magic's extracted netlists of the cells at the three corners and at 40 mismatch samples at tt. The table gives its lowest value of each row.
+
+.. list-table:: Rows on the extracted cells
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Minimum
+     - Lowest value
+     - Where
+   * - moscap_c060
+     - 90 fF
+     - 99.23 fF
+     - ss_hot
+   * - moscap_c060_mc
+     - 90 fF
+     - 104.96 fF
+     - tt, sample 27
+   * - series_c060
+     - 45 fF
+     - 50.48 fF
+     - ss_hot
+   * - series_c060_mc
+     - 45 fF
+     - 53.32 fF
+     - tt, sample 8
+   * - parallel_c060
+     - 155 fF
+     - 187.63 fF
+     - ss_hot
+   * - parallel_c060_mc
+     - 155 fF
+     - 209.22 fF
+     - tt, sample 39
+
+The extracted cells read about 1 fF higher than the schematics, which is the wiring capacitance of the driven plate. The series unit's dc060_pct rises from 0.037 % to 0.13 % at tt (stretch row series_dc060), because node A's wiring capacitance to VSS (0.9 fF in the extracted netlist) makes the two capacitors swing unequally, and its coupling to X and Y differs by 0.09 fF.
