@@ -129,3 +129,14 @@ def test_failed_pcell_run_raises(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="KLayout PCell"):
         devices.pcell_body("sg13_lv_pmos", 3.0, 3.0)
     assert not list(tmp_path.glob("*.gds"))
+
+
+def test_cache_does_not_hide_a_bad_value():
+    # a cell built first with w=3.0 must not answer a later call with w="3"
+    primitives.moscap(w=3.0, body="gdstk")
+    with pytest.raises(ValueError, match="w='3' is not a number"):
+        primitives.moscap(w="3", body="gdstk")
+    with pytest.raises(ValueError, match="well_ring=1"):
+        primitives.guard_ring(well_ring=1, body="gdstk")
+    with pytest.raises(ValueError, match="body='nokit'"):
+        primitives.guard_ring(body="nokit")

@@ -122,13 +122,6 @@ def substrate_ring(component: gf.Component, inner: Box) -> Box:
     return outer
 
 
-def check_capacitor(w: float, l: float, bias: float, device: str) -> None:
-    params.on_grid("w", params.in_range("w", w, params.WIDTH_RANGE))
-    params.on_grid("l", params.in_range("l", l, params.LENGTH_RANGE))
-    params.in_range("bias", bias, params.BIAS_RANGE, unit="V")
-    params.one_of("device", device, params.DEVICES)
-
-
 def record(component: gf.Component, **values) -> None:
     for key, value in values.items():
         component.info[key] = value
@@ -137,11 +130,10 @@ def record(component: gf.Component, **values) -> None:
 # ------------------------------------------------------------------------------
 # cells
 # ------------------------------------------------------------------------------
+@params.checked
 @gf.cell
 def guard_ring(width: float = 4.0, height: float = 4.0, well_ring: bool = False, body: str = "auto") -> gf.Component:
     """Closed p+ substrate-tap ring around a width x height box, n-well ring optional."""
-    params.on_grid("width", params.in_range("width", width, params.RING_BOX_RANGE))
-    params.on_grid("height", params.in_range("height", height, params.RING_BOX_RANGE))
     component = gf.Component()
     inner: Box = (0.0, 0.0, width, height)
     if well_ring:
@@ -155,11 +147,11 @@ def guard_ring(width: float = 4.0, height: float = 4.0, well_ring: bool = False,
     return component
 
 
+@params.checked
 @gf.cell
 def moscap(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",
            body: str = "auto") -> gf.Component:
     """One pmos capacitor: gate TOP, well with source and drain BOT."""
-    check_capacitor(w, l, bias, device)
     component = gf.Component()
     core = capacitor_core(component, 0.0, 0.0, w, l, body)
     substrate_ring(component, grow(core.nwell, WELL_TO_RING))
@@ -169,13 +161,11 @@ def moscap(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg1
     return component
 
 
+@params.checked
 @gf.cell
 def moscap_series(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",
                   switch_w: float = 0.5, switch_l: float = 0.13, body: str = "auto") -> gf.Component:
     """Series unit: two capacitors with gates at node A, nmos reset of A to VSS."""
-    check_capacitor(w, l, bias, device)
-    params.on_grid("switch_w", params.in_range("switch_w", switch_w, params.SWITCH_WIDTH_RANGE))
-    params.on_grid("switch_l", params.in_range("switch_l", switch_l, params.SWITCH_LENGTH_RANGE))
     component = gf.Component()
     first = capacitor_core(component, 0.0, 0.0, w, l, body)
     offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))
@@ -207,11 +197,11 @@ def moscap_series(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str
     return component
 
 
+@params.checked
 @gf.cell
 def moscap_parallel(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",
                     body: str = "auto") -> gf.Component:
     """Parallel pair: C1 well and C2 gate on SIG, C1 gate on BN, C2 well on BP."""
-    check_capacitor(w, l, bias, device)
     component = gf.Component()
     first = capacitor_core(component, 0.0, 0.0, w, l, body)
     offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))

@@ -3,6 +3,9 @@
 # ==============================================================================
 from __future__ import annotations
 
+import functools
+import inspect
+
 WIDTH_RANGE = (1.0, 10.0)
 LENGTH_RANGE = (1.0, 10.0)
 BIAS_RANGE = (0.55, 0.75)
@@ -32,3 +35,57 @@ def on_grid(name: str, value: float, grid: float = 0.005) -> float:
     if abs(round(value / grid) * grid - value) > 1e-9:
         raise ValueError(f"{name}={value:g} um is off the {grid * 1000:g} nm grid; allowed 1 to 10 um on that grid")
     return value
+
+
+# ------------------------------------------------------------------------------
+# checks ahead of gdsfactory's cache
+# ------------------------------------------------------------------------------
+def check_flag(name: str, value) -> bool:
+    if not isinstance(value, bool):
+        raise ValueError(f"{name}={value!r} is not allowed; allowed: True, False")
+    return value
+
+
+LENGTHS = {
+    "w": WIDTH_RANGE, "l": LENGTH_RANGE,
+    "switch_w": SWITCH_WIDTH_RANGE, "switch_l": SWITCH_LENGTH_RANGE,
+    "width": RING_BOX_RANGE, "height": RING_BOX_RANGE,
+}
+
+
+def validate(arguments: dict) -> None:
+    """Check every known parameter of a cell call; unknown names are refused."""
+    from sauce.devices import BODIES
+
+    for name, value in arguments.items():
+        if name in LENGTHS:
+            on_grid(name, in_range(name, value, LENGTHS[name]))
+        elif name == "bias":
+            in_range(name, value, BIAS_RANGE, unit="V")
+        elif name == "device":
+            one_of(name, value, DEVICES)
+        elif name == "body":
+            one_of(name, value, BODIES)
+        elif name == "well_ring":
+            check_flag(name, value)
+        else:
+            raise ValueError(f"{name}={value!r}: no range is known for this parameter")
+
+
+def checked(cell_function):
+    """Validate the arguments before gdsfactory's cell cache is asked.
+
+    gdsfactory names a cell from its arguments and returns a cached cell for a
+    name it has seen, so a call such as w="3" would reach the cell built for
+    w=3.0 without running the body's own checks.
+    """
+    signature = inspect.signature(cell_function)
+
+    @functools.wraps(cell_function)
+    def function(*args, **kwargs):
+        bound = signature.bind(*args, **kwargs)
+        bound.apply_defaults()
+        validate(dict(bound.arguments))
+        return cell_function(*args, **kwargs)
+
+    return function
