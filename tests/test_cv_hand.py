@@ -58,15 +58,10 @@ def hand_capacitance_ff(tox: float, area: float = GATE_AREA) -> float:
 
 def drawn_gate_area_um2(gds: Path) -> float:
     """GatPoly over Activ of the built cell, in um2."""
-    from sauce.checks.gds import read, region, single_top
+    from sauce.checks.gds import open_top, region
     from sauce.tech import LAYER
 
-    layout, problem = read(gds)
-    if layout is None:
-        raise ValueError(f"{gds}: {problem}")
-    top, problem = single_top(layout)
-    if top is None:
-        raise ValueError(f"{gds}: {problem}")
+    layout, top = open_top(gds)
     gate = region(layout, top, LAYER.GATPOLY) & region(layout, top, LAYER.ACTIV)
     return gate.area() * layout.dbu ** 2
 

@@ -44,6 +44,17 @@ def single_top(layout: kdb.Layout) -> tuple[kdb.Cell | None, str]:
     return tops[0], ""
 
 
+def open_top(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout and its one top cell; ValueError names what is wrong."""
+    layout, problem = read(path)
+    if layout is None:
+        raise ValueError(f"{path}: {problem}")
+    top, problem = single_top(layout)
+    if top is None:
+        raise ValueError(f"{path}: {problem}")
+    return layout, top
+
+
 def region(layout: kdb.Layout, top: kdb.Cell, layer) -> kdb.Region:
     """All shapes of one layer below top, flattened and merged."""
     number, datatype = tuple(layer)

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from sauce.checks.gds import read, region, single_top
+from sauce.checks.gds import open_top, region
 from sauce.tech import LAYER
 
 CONDUCTORS = (("activ", LAYER.ACTIV), ("cont", LAYER.CONT), ("metal1", LAYER.METAL1),
@@ -69,13 +69,8 @@ def check(gds: Path, spice: Path) -> Result:
     for label, path in (("GDS", gds), ("netlist", spice)):
         if not path.is_file():
             return _fail(f"no {label} file {path}")
-    layout, problem = read(gds)
-    if layout is None:
-        return _fail(f"{gds}: {problem}")
-    top, problem = single_top(layout)
-    if top is None:
-        return _fail(f"{gds}: {problem}")
     try:
+        layout, top = open_top(gds)
         ports, devices = schematic(spice, top.name)
     except ValueError as error:
         return _fail(str(error))

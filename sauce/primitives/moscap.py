@@ -104,6 +104,22 @@ def switch(component: gf.Component, dx: float, dy: float, w: float, l: float, bo
             "drain_via": (snap(via_x), snap(via_y)), "activ": (dx, dy, dx + width, dy + w)}
 
 
+def capacitor_pair(component: gf.Component, w: float, l: float, body: str) -> tuple[Core, Core, Box]:
+    """Two cores with wells NW.b1 apart; returns them and the substrate ring's inner box."""
+    first = capacitor_core(component, 0.0, 0.0, w, l, body)
+    offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))
+    second = capacitor_core(component, offset, 0.0, w, l, body)
+    inner = grow((first.nwell[0], first.nwell[1], second.nwell[2], second.nwell[3]), WELL_TO_RING)
+    return first, second, inner
+
+
+def metal2_wire(component: gf.Component, start: tuple[float, float], end: tuple[float, float]) -> None:
+    """A straight Metal2 wire between two via pads."""
+    half = VIA_PAD / 2
+    rect(component, LAYER.METAL2, (min(start[0], end[0]) - half, min(start[1], end[1]) - half,
+                                   max(start[0], end[0]) + half, max(start[1], end[1]) + half))
+
+
 def label_box(box: Box, size: float = 0.16) -> Box:
     """A small square at the centre of a metal shape, for the pin."""
     x = snap((box[0] + box[2]) / 2)
@@ -167,27 +183,22 @@ def moscap_series(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str
                   switch_w: float = 0.5, switch_l: float = 0.13, body: str = "auto") -> gf.Component:
     """Series unit: two capacitors with gates at node A, nmos reset of A to VSS."""
     component = gf.Component()
-    first = capacitor_core(component, 0.0, 0.0, w, l, body)
-    offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))
-    second = capacitor_core(component, offset, 0.0, w, l, body)
+    first, second, inner = capacitor_pair(component, w, l, body)
 
     # reset switch in the gap between the wells
     x = snap(first.nwell[2] + SWITCH_LAYOUT["lift"])
     y = snap(first.nwell[1] + SWITCH_LAYOUT["lift"])
     reset = switch(component, x, y, switch_w, switch_l, body)
-    inner = grow((first.nwell[0], first.nwell[1], second.nwell[2], second.nwell[3]), WELL_TO_RING)
     source = reset["source_x"]
     rect(component, LAYER.METAL1, (source[0], inner[1], source[1], y))
     outer = substrate_ring(component, inner)
 
     # node A on Metal2
-    half = VIA_PAD / 2
     via1(component, *first.gate_via)
     via1(component, *second.gate_via)
-    rect(component, LAYER.METAL2, (first.gate_via[0] - half, first.gate_via[1] - half,
-                                   second.gate_via[0] + half, second.gate_via[1] + half))
+    metal2_wire(component, first.gate_via, second.gate_via)
     drain = reset["drain_via"]
-    rect(component, LAYER.METAL2, (drain[0] - half, drain[1] - half, drain[0] + half, first.gate_via[1] + half))
+    metal2_wire(component, drain, (drain[0], first.gate_via[1]))
 
     pin(component, "X", label_box(ring_bottom(first.ring)))
     pin(component, "Y", label_box(ring_bottom(second.ring)))
@@ -203,19 +214,14 @@ def moscap_parallel(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: s
                     body: str = "auto") -> gf.Component:
     """Parallel pair: C1 well and C2 gate on SIG, C1 gate on BN, C2 well on BP."""
     component = gf.Component()
-    first = capacitor_core(component, 0.0, 0.0, w, l, body)
-    offset = snap(first.nwell[2] - first.nwell[0] + rule("NW.b1"))
-    second = capacitor_core(component, offset, 0.0, w, l, body)
-    inner = grow((first.nwell[0], first.nwell[1], second.nwell[2], second.nwell[3]), WELL_TO_RING)
+    first, second, inner = capacitor_pair(component, w, l, body)
     outer = substrate_ring(component, inner)
 
     # SIG: ring of C1 to gate of C2 on Metal2
-    half = VIA_PAD / 2
-    ring_x = snap(first.ring[2] - TAP_WIDTH / 2)
-    via1(component, ring_x, first.ring_via_y)
+    ring_via = (snap(first.ring[2] - TAP_WIDTH / 2), first.ring_via_y)
+    via1(component, *ring_via)
     via1(component, *second.gate_via)
-    rect(component, LAYER.METAL2, (ring_x - half, first.ring_via_y - half,
-                                   second.gate_via[0] + half, second.gate_via[1] + half))
+    metal2_wire(component, ring_via, second.gate_via)
 
     pin(component, "SIG", label_box(ring_bottom(first.ring)))
     pin(component, "BN", label_box(first.gate_bar))
