@@ -140,3 +140,15 @@ def test_cache_does_not_hide_a_bad_value():
         primitives.guard_ring(well_ring=1, body="gdstk")
     with pytest.raises(ValueError, match="body='nokit'"):
         primitives.guard_ring(body="nokit")
+
+
+def test_kit_netlist_writes_m_cards():
+    from sauce.catalogue import entry
+
+    circuit = entry("moscap_series").circuit()
+    simulation = circuit.text().splitlines()
+    kit = circuit.text(kit_lvs=True).splitlines()
+    assert "XC1 X A X X sg13_lv_pmos w=3u l=3u ng=1" in simulation
+    assert "MC1 X A X X sg13_lv_pmos w=3u l=3u ng=1" in kit
+    assert "MS A RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1" in kit
+    assert not any(line.startswith("X") for line in kit)

@@ -3,11 +3,11 @@
 # ==============================================================================
 """Netlists written from each circuit's topology, never from the layout.
 
-Two flavours are written. The simulation netlist holds the transistors only
-and is the schematic of signoff's LVS. The kit-LVS netlist is the schematic of
-the kit's KLayout deck. It writes every kit transistor as an M card and adds
-the circuit's taps, which stay empty while the deck extracts no tap device
-from the cells' own tap rings.
+Two flavours are written. The simulation netlist is the schematic of signoff's
+LVS. The kit-LVS netlist is the schematic of the kit's KLayout deck and writes
+every kit transistor as an M card. It holds no ntap1 or ptap1 device, because
+the deck extracts those only from taps that carry the kit PCells' markers, and
+the cells' own tap rings carry none.
 """
 
 from __future__ import annotations
@@ -40,7 +40,6 @@ class Circuit:
     name: str
     ports: tuple[str, ...]
     devices: list[Device] = field(default_factory=list)
-    taps: list[Device] = field(default_factory=list)
     title: str = ""
 
     def text(self, kit_lvs: bool = False) -> str:
@@ -48,8 +47,6 @@ class Circuit:
                  "* Written by sauce.netlist from the circuit's topology; do not edit.",
                  f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [device.line(kit_lvs) for device in self.devices]
-        if kit_lvs:
-            lines += [tap.line(kit_lvs) for tap in self.taps]
         lines += [".ends", ""]
         return "\n".join(lines)
 
@@ -60,11 +57,3 @@ def um(value: float) -> str:
 
 def mos(name: str, model: str, drain: str, gate: str, source: str, bulk: str, w: float, l: float) -> Device:
     return Device(name, model, (drain, gate, source, bulk), {"w": um(w), "l": um(l), "ng": "1"})
-
-
-def ntap(name: str, well: str, area: float, perimeter: float) -> Device:
-    return Device(name, "ntap1", (well, well), {"A": f"{area:.4g}p", "P": um(perimeter)})
-
-
-def ptap(name: str, substrate: str, area: float, perimeter: float) -> Device:
-    return Device(name, "ptap1", (substrate, substrate), {"A": f"{area:.4g}p", "P": um(perimeter)})
