@@ -17,8 +17,8 @@ import gdsfactory as gf
 
 from sauce.devices import SD_EXTENSION, mos_body, snap
 from sauce.primitives import params
-from sauce.primitives.draw import (METAL2, TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, place_body,
-                                   rect, shift, tap_ring, via1)
+from sauce.primitives.draw import (TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, place_body,
+                                   rect, tap_ring, via1)
 from sauce.tech import LAYER
 from sauce.tech.rules import rule
 
