@@ -6,6 +6,8 @@ from __future__ import annotations
 import functools
 import inspect
 
+from sauce.devices import BODIES
+
 WIDTH_RANGE = (1.0, 10.0)
 LENGTH_RANGE = (1.0, 10.0)
 BIAS_RANGE = (0.55, 0.75)
@@ -33,7 +35,7 @@ def one_of(name: str, value: str, allowed: tuple[str, ...]) -> str:
 
 def on_grid(name: str, value: float, grid: float = 0.005) -> float:
     if abs(round(value / grid) * grid - value) > 1e-9:
-        raise ValueError(f"{name}={value:g} um is off the {grid * 1000:g} nm grid; allowed 1 to 10 um on that grid")
+        raise ValueError(f"{name}={value:g} um is off the {grid * 1000:g} nm grid; allowed values lie on that grid")
     return value
 
 
@@ -55,8 +57,6 @@ LENGTHS = {
 
 def validate(arguments: dict) -> None:
     """Check every known parameter of a cell call; unknown names are refused."""
-    from sauce.devices import BODIES
-
     for name, value in arguments.items():
         if name in LENGTHS:
             on_grid(name, in_range(name, value, LENGTHS[name]))
