@@ -36,20 +36,18 @@ set high = $curplot
 
 * C = -Im(I)/(2 pi f) for 1 V of drive, in fF
 let scale = 1e15 / (2 * pi * 1e6)
-let c055_low  = -imag({$low}.vsig055#branch) * scale
-let c060_low  = -imag({$low}.vsig060#branch) * scale
-let c075_low  = -imag({$low}.vsig075#branch) * scale
-let c055_ff   = -imag({$middle}.vsig055#branch) * scale
-let c060_ff   = -imag({$middle}.vsig060#branch) * scale
-let c075_ff   = -imag({$middle}.vsig075#branch) * scale
-let c055_high = -imag({$high}.vsig055#branch) * scale
-let c060_high = -imag({$high}.vsig060#branch) * scale
-let c075_high = -imag({$high}.vsig075#branch) * scale
-let dc055_pct = 100 * (c055_high - c055_low) / c055_ff
-let dc060_pct = 100 * (c060_high - c060_low) / c060_ff
-let dc075_pct = 100 * (c075_high - c075_low) / c075_ff
-print c055_ff c060_ff c075_ff
-print dc055_pct dc060_pct dc075_pct
+let c055_low_ff  = -imag({$low}.vsig055#branch) * scale
+let c060_low_ff  = -imag({$low}.vsig060#branch) * scale
+let c075_low_ff  = -imag({$low}.vsig075#branch) * scale
+let c055_ff      = -imag({$middle}.vsig055#branch) * scale
+let c060_ff      = -imag({$middle}.vsig060#branch) * scale
+let c075_ff      = -imag({$middle}.vsig075#branch) * scale
+let c055_high_ff = -imag({$high}.vsig055#branch) * scale
+let c060_high_ff = -imag({$high}.vsig060#branch) * scale
+let c075_high_ff = -imag({$high}.vsig075#branch) * scale
+print c055_low_ff c055_ff c055_high_ff
+print c060_low_ff c060_ff c060_high_ff
+print c075_low_ff c075_ff c075_high_ff
 .endc
 
 .end

@@ -37,7 +37,7 @@ Cq075 q075 0 1f
 * the 20 mV steps need the tighter tolerance to resolve 0.01 % of C
 option reltol=1e-5 vntol=1e-9
 tran 0.5n 600n 0 2n
-linearize v(q055) v(q060) v(q075)
+linearize v(q055) v(q060) v(q075) v(xdut055.a) v(xdut060.a) v(xdut075.a)
 
 * step at t0 = index k / 2 ns, holds 10 ns long on each side
 * gate tunnelling charges the meter in the holds, so its mean slope is removed
@@ -50,14 +50,26 @@ foreach unit 055 060 075
   end
 end
 
-let c055_ff = c055_at400
-let c060_ff = c060_at400
-let c075_ff = c075_at400
-let dc055_pct = 100 * (c055_at550 - c055_at250) / c055_ff
-let dc060_pct = 100 * (c060_at550 - c060_at250) / c060_ff
-let dc075_pct = 100 * (c075_at550 - c075_at250) / c075_ff
-print c055_ff c060_ff c075_ff
-print dc055_pct dc060_pct dc075_pct
+let c055_low_ff  = c055_at250
+let c060_low_ff  = c060_at250
+let c075_low_ff  = c075_at250
+let c055_ff      = c055_at400
+let c060_ff      = c060_at400
+let c075_ff      = c075_at400
+let c055_high_ff = c055_at550
+let c060_high_ff = c060_at550
+let c075_high_ff = c075_at550
+print c055_low_ff c055_ff c055_high_ff
+print c060_low_ff c060_ff c060_high_ff
+print c075_low_ff c075_ff c075_high_ff
+
+* node A after its reset, at 145 ns, before X moves
+* The reset switch's turn-off leaves its charge on node A, so A freezes a little
+* below VSS and every capacitor sees that much more bias than VCM.
+let a055_mv = 1000 * v(xdut055.a)[290]
+let a060_mv = 1000 * v(xdut060.a)[290]
+let a075_mv = 1000 * v(xdut075.a)[290]
+print a055_mv a060_mv a075_mv
 .endc
 
 .end

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from sauce.measure import cv
+from sauce.measure.figures import parse_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -13,16 +16,20 @@ CASES = Path(__file__).parent / "cases"
 _spec = importlib.util.spec_from_file_location("run_cv", ROOT / "benches" / "run_cv.py")
 run_cv = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(run_cv)
+BenchError = run_cv.BenchError
 
 GOOD = """\
-Circuit: cv_moscap: incremental capacitance of moscap against VCM and signal
+Circuit: cv_moscap: incremental capacitance of moscap against vcm and signal
 No. of Data Rows : 1
+c055_low_ff = 8.029464e+01
 c055_ff = 1.013678e+02
+c055_high_ff = 1.072039e+02
+c060_low_ff = 9.099805e+01
 c060_ff = 1.040310e+02
+c060_high_ff = 1.081687e+02
+c075_low_ff = 1.040310e+02
 c075_ff = 1.081687e+02
-dc055_pct = 2.654619e+01
-dc060_pct = 1.650534e+01
-dc075_pct = -5.311103e+00
+c075_high_ff = 1.097760e+02
 Note: Simulation executed from .control section
 """
 
@@ -31,51 +38,51 @@ Note: Simulation executed from .control section
 # figure parser
 # ==============================================================================
 def test_parser_reads_every_figure():
-    figures = run_cv.parse_figures(GOOD)
+    figures = parse_figures(GOOD, cv.RAW)
     assert figures["c060_ff"] == pytest.approx(104.0310)
-    assert figures["dc075_pct"] == pytest.approx(-5.311103)
-    assert list(figures) == list(run_cv.FIGURES)
+    assert figures["c075_high_ff"] == pytest.approx(109.7760)
+    assert list(figures) == list(cv.RAW)
 
 
 def test_parser_ignores_other_names():
-    text = GOOD + "leak = 4.2e-11\nc060_low = 90.9\n"
-    assert run_cv.parse_figures(text)["c060_ff"] == pytest.approx(104.0310)
+    text = GOOD + "leak = 4.2e-11\nc060_at250 = 90.9\n"
+    assert parse_figures(text, cv.RAW)["c060_ff"] == pytest.approx(104.0310)
 
 
 def test_parser_missing_figure_fails():
     text = GOOD.replace("c075_ff = 1.081687e+02\n", "")
-    with pytest.raises(run_cv.BenchError, match="c075_ff missing"):
-        run_cv.parse_figures(text)
+    with pytest.raises(BenchError, match="c075_ff missing"):
+        parse_figures(text, cv.RAW)
 
 
 def test_parser_empty_output_fails():
-    with pytest.raises(run_cv.BenchError, match="missing"):
-        run_cv.parse_figures("")
+    with pytest.raises(BenchError, match="missing"):
+        parse_figures("", cv.RAW)
 
 
 @pytest.mark.parametrize("value", ["1.04e+0x", "1.0.4", "nan", "-nan", "inf", "104fF", "="])
 def test_parser_garbled_number_fails(value):
     text = GOOD.replace("c060_ff = 1.040310e+02", f"c060_ff = {value}")
-    with pytest.raises(run_cv.BenchError, match="c060_ff"):
-        run_cv.parse_figures(text)
+    with pytest.raises(BenchError, match="c060_ff"):
+        parse_figures(text, cv.RAW)
 
 
 def test_parser_value_without_name_fails():
     text = GOOD.replace("c060_ff = 1.040310e+02", "c060_ff =")
-    with pytest.raises(run_cv.BenchError, match="c060_ff"):
-        run_cv.parse_figures(text)
+    with pytest.raises(BenchError, match="c060_ff"):
+        parse_figures(text, cv.RAW)
 
 
 def test_parser_conflicting_values_fail():
     text = GOOD + "c060_ff = 5.2e+01\n"
-    with pytest.raises(run_cv.BenchError, match="different values"):
-        run_cv.parse_figures(text)
+    with pytest.raises(BenchError, match="different values"):
+        parse_figures(text, cv.RAW)
 
 
 def test_parser_ngspice_error_fails():
     text = "Error: low.vbot055#branch: no such variable.\n" + GOOD
-    with pytest.raises(run_cv.BenchError, match="ngspice reported an error"):
-        run_cv.parse_figures(text)
+    with pytest.raises(BenchError, match="ngspice reported an error"):
+        parse_figures(text, cv.RAW)
 
 
 # ==============================================================================
@@ -218,6 +225,41 @@ def test_bias_sense(tt_runs):
     moscap = tt_runs["cv_moscap"].figures
     parallel = tt_runs["cv_parallel"].figures
     assert moscap["c055_ff"] < moscap["c060_ff"] < moscap["c075_ff"]
-    assert moscap["dc060_pct"] > 0
-    assert parallel["dc055_pct"] > 0 > parallel["dc075_pct"]
+    assert moscap["odd060_pct"] > 0
+    assert parallel["odd055_pct"] > 0 > parallel["odd075_pct"]
 
+
+@pytest.mark.slow
+def test_curvature_is_read(tt_runs):
+    # the knee lies below the operating point, so C falls at both ends of the signal
+    for bench in run_cv.BENCHES:
+        figures = tt_runs[bench].figures
+        assert figures["even060_pct"] < -0.5, bench
+        assert figures["even060_pct"] == pytest.approx(
+            100 * ((figures["c060_low_ff"] + figures["c060_high_ff"]) / 2 - figures["c060_ff"]) / figures["c060_ff"])
+
+
+@pytest.mark.slow
+def test_series_reset_leaves_node_a_just_below_vss(tt_runs):
+    # the switch's turn-off charge over about 104 fF of node A: a few mV at most, never above VSS
+    series = tt_runs["cv_series"].figures
+    for name in run_cv.NODE_A:
+        assert -5.0 < series[name] < 0.0, name
+
+
+
+# ==============================================================================
+# fine sweep for the prediction
+# ==============================================================================
+def test_sweep_deck_holds_one_moscap_per_level():
+    volts = run_cv.sweep_volts()
+    assert (volts[0], volts[1], volts[-1], len(volts)) == (0.0, 0.005, 1.2, 241)
+    deck = run_cv.sweep_deck([0.4, 0.6]).splitlines()
+    assert deck[0].startswith("cv_sweep:")
+    assert "Xdut001 0 bot001 0 moscap" in deck and "Vbot001 bot001 0 dc 0.600000 ac 1" in deck
+    assert run_cv.cells_of("\n".join(deck[1:])) == ["moscap"]
+
+
+def test_prediction_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(run_cv.BenchError, match="unknown corner"):
+        run_cv.predict("ss_cold", out=tmp_path)

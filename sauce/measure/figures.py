@@ -1,0 +1,43 @@
+# ==============================================================================
+# sauce/measure/figures.py         "name = number" lines of a bench log
+# ==============================================================================
+from __future__ import annotations
+
+import math
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+_ERROR_LINE = re.compile(r"^\s*(?:Error|ERROR|Fatal|fatal)\b|\berror:", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_figures(text: str, names) -> dict[str, float]:
+    """Every named figure of an ngspice log, each printed once or always alike."""
+    errors = [match.group(0).strip() for match in _ERROR_LINE.finditer(text)]
+    if errors:
+        raise BenchError(f"ngspice reported an error: {errors[0]}")
+
+    found: dict[str, list[str]] = {}
+    for line in text.splitlines():
+        match = _FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            found.setdefault(match.group(1), []).append(match.group(2))
+
+    figures = {}
+    for name in names:
+        values = found.get(name)
+        if not values:
+            raise BenchError(f"figure {name} missing from the output")
+        if len(set(values)) > 1:
+            raise BenchError(f"figure {name} printed with different values: {values}")
+        if not re.fullmatch(NUMBER, values[0]):
+            raise BenchError(f"figure {name} is not a number: {values[0]!r}")
+        value = float(values[0])
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not finite: {values[0]!r}")
+        figures[name] = value
+    return figures
