@@ -2,6 +2,7 @@
 # tests/test_kit_lvs.py            kit LVS runner on deck output and live cells
 # ==============================================================================
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -205,6 +206,44 @@ def test_missing_deck_python_fails(tmp_path, inputs):
     assert "no Python for the deck" in result.reason
 
 
+def test_unset_python_exe_runs_the_deck_under_this_python(tmp_path, inputs, monkeypatch):
+    fake = _fake(monkeypatch, "match")
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    result = run("moscap_series", *inputs, tmp_path / "run", deck=fake["deck"])
+    assert result.passed, result.reason
+    assert (tmp_path / "run" / "python.txt").read_text() == sys.executable
+
+
+def test_empty_python_exe_counts_as_unset(tmp_path, inputs, monkeypatch):
+    fake = _fake(monkeypatch, "match")
+    monkeypatch.setenv("PYTHON_EXE", "")
+    result = run("moscap_series", *inputs, tmp_path / "run", deck=fake["deck"])
+    assert result.passed, result.reason
+
+
+def test_python_exe_is_taken_when_set(tmp_path, inputs, monkeypatch):
+    marker = tmp_path / "wrapper_ran"
+    wrapper = tmp_path / "python_exe"
+    wrapper.write_text(f"#!/bin/sh\necho \"$@\" >> {marker}\nexec {sys.executable} \"$@\"\n")
+    wrapper.chmod(0o755)
+    fake = _fake(monkeypatch, "match")
+    monkeypatch.setenv("PYTHON_EXE", str(wrapper))
+    result = run("moscap_series", *inputs, tmp_path / "run", deck=fake["deck"])
+    assert result.passed, result.reason
+    assert str(FAKE_DECK) in marker.read_text()
+
+
+def test_python_without_klayout_fails_and_names_it(tmp_path, inputs, monkeypatch):
+    bare = tmp_path / "bare"
+    subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(bare)], check=True)
+    python = bare / "bin" / "python"
+    fake = _fake(monkeypatch, "match")
+    result = run("moscap_series", *inputs, tmp_path / "run", python=str(python), deck=fake["deck"])
+    assert not result.passed
+    assert result.reason == f"Python {python} for the deck has no klayout module (import klayout.db failed)"
+    assert not (tmp_path / "run").exists()
+
+
 def test_missing_deck_fails(tmp_path, inputs):
     result = run("moscap_series", *inputs, tmp_path / "run", python=sys.executable, deck=tmp_path / "run_lvs.py")
     assert not result.passed
@@ -271,6 +310,13 @@ def _live(folder: Path, name: str, gds: Path, run_dir: Path) -> Result:
 ])
 def test_catalogue_cell_matches(built, tmp_path, name):
     result = _live(built, name, built / f"{name}.gds", tmp_path / name)
+    assert result.passed, result.reason
+
+
+@pytest.mark.slow
+def test_kit_deck_runs_with_python_exe_unset(built, tmp_path, monkeypatch):
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    result = _live(built, "moscap_series", built / "moscap_series.gds", tmp_path / "run")
     assert result.passed, result.reason
 
 

@@ -6,8 +6,12 @@
 Each cell runs in its own folder, build/kitlvs/run/BODY/CELL, which is emptied
 first, so an old result can never be read as a new one:
 
-    $PYTHON_EXE run_lvs.py --run_mode=deep --layout=GDS --netlist=SPICE
-                           --topcell=CELL --run_dir=FOLDER
+    PYTHON run_lvs.py --run_mode=deep --layout=GDS --netlist=SPICE
+                      --topcell=CELL --run_dir=FOLDER
+
+PYTHON is $PYTHON_EXE where it is set, and otherwise the Python running this
+module, which under make is .venv's and holds the klayout module. A Python
+that cannot import klayout.db fails the cell before the deck starts.
 
 The deck exits with 0 whether or not the netlists match, so the verdict is
 read from what it writes. A cell passes only when all of these hold:
@@ -31,6 +35,7 @@ prints one line per cell and a verdict line, and exits 1 if any cell fails.
 from __future__ import annotations
 
 import argparse
+import functools
 import os
 import shutil
 import signal
@@ -52,6 +57,7 @@ DECK = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 
 # a catalogue cell takes about 3 s; the margin covers a loaded CI machine
 TIMEOUT = 600.0
+PROBE_TIMEOUT = 120.0
 
 MATCH_LINE = "INFO : Congratulations! Netlists match."
 MISMATCH_LINE = "ERROR : Netlists don't match"
@@ -216,12 +222,30 @@ def _last_error(run_dir: Path) -> str:
 # ==============================================================================
 # running the deck
 # ==============================================================================
+def deck_python(python: str | None = None) -> str:
+    """The Python for the deck: as given, else $PYTHON_EXE, else this one."""
+    return python or os.environ.get("PYTHON_EXE") or sys.executable
+
+
+@functools.lru_cache(maxsize=None)
+def lacks_klayout(python: str) -> str:
+    """Why python cannot run the deck, or an empty string when it can."""
+    try:
+        probe = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL, timeout=PROBE_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        return f"Python {python} for the deck does not start ({type(error).__name__})"
+    if probe.returncode != 0:
+        return f"Python {python} for the deck has no klayout module (import klayout.db failed)"
+    return ""
+
+
 def run(top: str, gds: Path, netlist: Path, run_dir: Path, timeout: float = TIMEOUT,
         python: str | None = None, deck: Path = DECK) -> Result:
     """Run the kit's deck on one cell in an emptied run folder and judge it."""
     started = time.monotonic()
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
-    python = python or os.environ.get("PYTHON_EXE", "")
+    python = deck_python(python)
 
     def timed(result: Result) -> Result:
         return Result(result.cell, result.passed, result.reason, result.devices, result.nets, result.pins,
@@ -230,8 +254,11 @@ def run(top: str, gds: Path, netlist: Path, run_dir: Path, timeout: float = TIME
     for label, path in (("GDS", gds), ("netlist", netlist)):
         if not path.is_file():
             return timed(_fail(top, f"no {label} file {path}"))
-    if not python or shutil.which(python) is None:
-        return timed(_fail(top, f"no Python for the deck (PYTHON_EXE={python or 'unset'})"))
+    if shutil.which(python) is None:
+        return timed(_fail(top, f"no Python for the deck at {python}"))
+    missing = lacks_klayout(python)
+    if missing:
+        return timed(_fail(top, missing))
     if not Path(deck).is_file():
         return timed(_fail(top, f"no deck {deck}"))
 

@@ -1,7 +1,8 @@
 # ==============================================================================
 # tests/cases/kit_lvs_fake_deck.py stand-in for run_lvs.py in runner tests
 # ==============================================================================
-"""Takes run_lvs.py's options and acts as KIT_LVS_FAKE says.
+"""Takes run_lvs.py's options, writes its own interpreter to python.txt in the
+run folder, and acts as KIT_LVS_FAKE says.
 
     match     writes the deck's match log and database excerpts
     mismatch  writes the mismatch log and the open-node-A database
@@ -26,6 +27,7 @@ arguments = parser.parse_args()
 mode = os.environ.get("KIT_LVS_FAKE", "silent")
 stem = Path(arguments.layout).name.split(".")[0]
 run_dir = Path(arguments.run_dir)
+(run_dir / "python.txt").write_text(sys.executable)
 
 if mode == "sleep":
     time.sleep(float(os.environ.get("KIT_LVS_FAKE_SECONDS", "60")))
