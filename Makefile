@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
-TOOLS  := klayout ngspice magic netgen openvaf signoff
+TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
 .PHONY: all tools venv views cells check-rings kit-lvs signoff test clean

@@ -11,7 +11,7 @@ sauce design review
 
 The plan of the weight stage went through one design review before any design work. It found ten faults, R1 to R10, and the plan was changed for each of them without easing a requirement (*Design review of the sauce plan*). Steps named below are those of the order of work in *sauce architecture*, section 15.
 
-Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples. Nothing from later steps is built yet.
+Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Nothing from later steps is built yet.
 
 The table gives each finding with the case that fails, its severity, the fix taken in the plan and the test or run that checks it.
 
@@ -75,10 +75,10 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - VCM is a fixed 0.6 V reference at every corner and crossing. The crossings run outside CI before the corners close, and each failure becomes a row or a pending item.
      - Not built yet. Step 7 adds the crossing runs.
 
-2 Later cases C1 and C2
-=======================
+2 Later cases C1 to C7
+======================
 
-Two further cases come from a second reading of the plan, with nothing simulated. Each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2.
+Seven further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3.
 
 2.1 Output load
 ---------------
@@ -119,3 +119,23 @@ The table gives the rule taken for each case and its status. Pending items are t
      - No row reads the common-mode loop or the output common-mode level, so a CMFB loop with 15 degrees of margin or an 80 mV common-mode error cancels and signs off.
      - Project rows for common-mode loop phase margin in both phases, and for output common-mode error and settling at every corner.
      - Not built yet. The rules are on the pending list.
+   * - C3
+     - The C(V) figure (C(+0.15 V) - C(-0.15 V)) / C(0) is only the odd part. The parallel pair printed 0.000 % and the series unit 0.037 % at tt and VCM 0.6 V, while both fall at the ends of the signal (even parts -4.3 % and -1.07 %), which set the third harmonic of the differential stage.
+     - Every C(V) bench prints an odd and an even part at each VCM, computed from its printed capacitances by the post script ``python3 -m sauce.measure.cv``. The series unit's even part is compared with a charge-conservation prediction from the moscap's own C(V). The prediction took node A at VSS and lay 1.7 % of the value off the bench at tt and VCM 0.6 V, because the reset switch's charge freezes node A 1.35 mV below VSS. With that level, which the bench now prints, the two agree within 0.3 %.
+     - ``tests/test_cv_parts.py`` (an even curve reads no odd part, an odd curve no even part, a missing or NaN point fails), ``tests/test_cv_bench.py::test_curvature_is_read``, and ``tests/test_compensation.py``, whose slow tests compare the prediction with cv_series and cv_parallel at tt within 2 %. Figures in *C(V) bench of the MOS capacitor cells*, sections 3 to 5 and 8.
+   * - C4
+     - With PYTHON_EXE unset, ``make test`` failed nine kit-LVS tests with "no Python for the deck", although .venv holds the klayout module and the kit's deck runs under it.
+     - The kit LVS runs under the runner's own Python (.venv's under ``make``) unless PYTHON_EXE is set. A Python without the klayout module fails with a message that names it. klayout is pinned at 0.30.14.
+     - ``tests/test_kit_lvs.py``: the runner with PYTHON_EXE unset and empty on a stand-in deck, the kit's deck on moscap_series with PYTHON_EXE unset, PYTHON_EXE taken when set, and a Python without klayout. ``.ci/run`` with PYTHON_EXE unset.
+   * - C5
+     - With the summing nodes and outputs tied to VCM in phase 1, the op-amp is open loop and its recovery costs about 100 ns of row 5's 200 ns. With each output tied to its summing node, the two-pole estimate gives about 39 degrees.
+     - Phase 1 keeps the op-amp in a closed loop (each output to its own summing node, or the thesis's holding capacitor). The phase-1 margin is a project row at 55 degrees, the common-mode rows are read in both phases, and row 5 counts the phase-2 recovery.
+     - Not built yet. The op-amp and its loop-gain deck come in step 5. The rule is on the pending list.
+   * - C6
+     - The loop-gain deck's DC paths change the beta it measures: junctions shunted to VSS starve the tail at ss, unshunted junctions make row 3 read 2.4 dB high, and floating MOS capacitors settle at zero bias.
+     - Linear capacitors at their operating-point values, junctions shunted to VCM, and the deck's beta compared with the hand count at DC and at crossover.
+     - Not built yet. The loop-gain deck comes in step 5. The check is on the pending list.
+   * - C7
+     - The generators accepted VCM 0.55 to 0.75 V and units of 1 to 10 um for every cell, but the op-amp is sized for VCM 0.6 V and 1.65 pF per output.
+     - The weight stage and the op-amp raise ValueError outside the VCM and unit sizes the op-amp was sized for. The primitives keep the wide ranges.
+     - Not built yet. The op-amp and weight stage generators come in steps 5 and 6. The rule is on the pending list.

@@ -138,7 +138,34 @@ Magic's extraction holds no well-to-substrate junction, so these cells lack
 about 10 to 13 fF per well at 0.6 V. The project extraction that adds one
 junction per drawn well is a later step and stands on the pending list.
 
-5 Checks
+5 C(V) linearity
+================
+
+The signal moves each capacitor's bias by up to 0.15 V either way. The change of C over that signal is given as an odd part, (C(+0.15 V) - C(-0.15 V)) / 2 C(0), and an even part, ((C(+0.15 V) + C(-0.15 V)) / 2 - C(0)) / C(0). The second harmonic of the odd part cancels at the output of the fully differential stage, while the third harmonic of the even part does not, so the even part is the one that sets the stage's distortion. The benches and their method are described in *C(V) bench of the MOS capacitor cells*.
+
+The table gives both parts at VCM 0.6 V in percent at the three corners, for the schematic netlists (``python benches/run_cv.py --samples 40``) and for Magic's extraction (``signoff run signoff/primitives.toml``, equal with ``-D body=gdstk``). The last rows give the sigma of 40 mismatch samples at tt from the same two runs.
+
+=============== =========== ========= ========== ========= ==========
+Cell            Corner      Odd,      Even,      Odd,      Even,
+                            schematic schematic  extracted extracted
+=============== =========== ========= ========== ========= ==========
+moscap          tt          8.25      -4.28      8.07      -4.18
+moscap          ss_hot      10.18     -4.95      9.93      -4.84
+moscap          ff_cold     5.69      -3.15      5.56      -3.09
+moscap_series   tt          0.019     -1.07      0.065     -1.03
+moscap_series   ss_hot      0.029     -1.35      0.091     -1.30
+moscap_series   ff_cold     0.008     -0.73      0.038     -0.70
+moscap_parallel tt          0.00      -4.28      0.00      -4.20
+moscap_parallel ss_hot      -8.21     -9.90      -8.04     -9.70
+moscap_parallel ff_cold     1.78      -2.09      1.75      -2.06
+moscap          tt, sigma   0.054     0.033      0.053     0.033
+moscap_series   tt, sigma   0.017     0.006      0.017     0.006
+moscap_parallel tt, sigma   0.047     0.019      0.038     0.019
+=============== =========== ========= ========== ========= ==========
+
+The series unit cancels the odd part, but its even part stays at about a quarter of the single capacitor's. The parallel pair cancels the odd part only where both of its capacitors sit at the same bias, which is VCM 0.6 V at tt, and its even part is never smaller than one capacitor's. The series unit's even part falls from -1.94 % at VCM 0.55 V to -0.29 % at 0.75 V (tt, schematic). The figures at 0.55 and 0.75 V are in *C(V) bench of the MOS capacitor cells*, sections 3 and 8.
+
+6 Checks
 ========
 
 Each cell passes the checks below in ``make test``.
@@ -162,7 +189,13 @@ kit-LVS runner says so and runs the label-net check of ``sauce.checks.nets`` in
 its place: every port label must sit on its own net, and every extracted net
 must carry a label, so a cut-off or shorted ring piece fails.
 
-6 Netlists for the kit's deck
+The kit's deck runs under the Python named by PYTHON_EXE where it is set, and
+otherwise under the Python that runs the kit-LVS runner, which in ``make`` is
+.venv's. klayout is pinned in pyproject.toml at 0.30.14, the release that
+gdsfactory 9.45.0 installed. A Python that cannot import klayout.db fails each
+cell with a message that names it, before the deck starts.
+
+7 Netlists for the kit's deck
 =============================
 
 The kit's KLayout deck extracts an ntap1 or ptap1 device only where a tap

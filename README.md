@@ -28,9 +28,12 @@ The project needs these tools on PATH and the IHP SG13G2 kit under PDK_ROOT
 | magic, netgen | signoff's extraction and LVS |
 | openvaf | the Verilog-A model of the weight stage |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| python3 | signoff's post script of the C(V) benches (standard library only) |
 
-Python packages are pinned in pyproject.toml. gdsfactory is held at 9.45.0,
-the newest release that runs on Python 3.11 (9.51 needs Python 3.12).
+The kit's KLayout LVS deck runs under PYTHON_EXE where it is set, and under
+.venv's Python otherwise. Python packages are pinned in pyproject.toml.
+gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
+(9.51 needs Python 3.12), and klayout at 0.30.14, the release it installs.
 
 ## 3 Layout
 
@@ -40,6 +43,8 @@ the newest release that runs on Python 3.11 (9.51 needs Python 3.12).
 | sauce/devices | sg13_lv_pmos and sg13_lv_nmos bodies, from the kit's PCells or drawn by gdstk |
 | sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel |
 | sauce/netlist | SPICE writers that follow each circuit's topology |
+| sauce/measure | figures read from bench logs, odd and even parts of C(V) |
+| sauce/design | the series unit and the parallel pair predicted from one moscap's C(V) |
 | sauce/checks | guard-ring check, kit LVS runner |
 | cells | committed SPICE netlists of the catalogue |
 | benches | ngspice decks |
