@@ -233,6 +233,16 @@ def test_python_exe_is_taken_when_set(tmp_path, inputs, monkeypatch):
     assert str(FAKE_DECK) in marker.read_text()
 
 
+def test_python_that_does_not_start_fails(tmp_path, inputs, monkeypatch):
+    garbled = tmp_path / "python"
+    garbled.write_bytes(b"\x7fELF\x00garbled")
+    garbled.chmod(0o755)
+    fake = _fake(monkeypatch, "match")
+    result = run("moscap_series", *inputs, tmp_path / "run", python=str(garbled), deck=fake["deck"])
+    assert not result.passed
+    assert f"Python {garbled} for the deck does not start" in result.reason
+
+
 def test_python_without_klayout_fails_and_names_it(tmp_path, inputs, monkeypatch):
     bare = tmp_path / "bare"
     subprocess.run([sys.executable, "-m", "venv", "--without-pip", str(bare)], check=True)
