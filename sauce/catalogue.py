@@ -10,6 +10,7 @@ from typing import Callable
 
 from sauce.netlist import Circuit
 from sauce.netlist import circuits
+from sauce.primitives.cap_array import BINARY_124, WEIGHT_STAGE, Frame, parse, plan, widths
 
 
 @dataclass(frozen=True)
@@ -38,11 +39,20 @@ def _parallel(name: str, w: float = 3.0, l: float = 3.0) -> Circuit:
     return circuits.moscap_parallel(name, w, l)
 
 
+def _array(name: str, capacitors: tuple = BINARY_124, w: float = 3.0, l: float = 3.0, switch_w: float = 0.5,
+           switch_l: float = 0.13, rings: int = 1) -> Circuit:
+    parsed = parse(capacitors)
+    grid = plan(parsed, rings, Frame(w, l, switch_w, switch_l).pitch)
+    names = tuple(capacitor.name for capacitor in parsed)
+    return circuits.cap_array(name, grid.slots, widths(parsed, w), names, l, switch_w, switch_l)
+
+
 CIRCUITS: dict[str, Callable[..., Circuit]] = {
     "guard_ring": _ring,
     "moscap": _moscap,
     "moscap_series": _series,
     "moscap_parallel": _parallel,
+    "cap_array": _array,
 }
 
 CATALOGUE: tuple[Entry, ...] = (
@@ -54,6 +64,8 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("moscap_6u", "moscap", {"w": 6.0, "l": 6.0}),
     Entry("moscap_series_6u", "moscap_series", {"w": 6.0, "l": 6.0}),
     Entry("moscap_parallel_6u", "moscap_parallel", {"w": 6.0, "l": 6.0}),
+    Entry("cap_array_124", "cap_array", {"capacitors": BINARY_124}),
+    Entry("cap_array_stage", "cap_array", {"capacitors": WEIGHT_STAGE}),
 )
 
 

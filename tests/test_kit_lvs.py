@@ -68,6 +68,19 @@ def test_database_match():
     assert (result.devices, result.nets, result.pins) == (3, 5, 4)
 
 
+def test_database_with_interchangeable_nets_matches():
+    result = read_database(CASES / "kit_lvs_ambiguous_lvsdb.txt", "moscap_series")
+    assert result.passed, result.reason
+    assert result.ambiguous == 1
+    assert "1 nets within groups of interchangeable nets" in result.line()
+
+
+def test_database_device_with_a_warning_fails():
+    result = read_database(CASES / "kit_lvs_device_warning_lvsdb.txt", "moscap_series")
+    assert not result.passed
+    assert "device" in result.reason and "MatchWithWarning" in result.reason
+
+
 def test_database_open_node_fails():
     result = read_database(FIXTURES / "kit_lvs_open_lvsdb.txt", "moscap_series")
     assert not result.passed

@@ -21,6 +21,12 @@ read from what it writes. A cell passes only when all of these hold:
     its database (STEM.lvsdb) reads back, holds the top cell on both sides,
     and every circuit, device, net and pin pair in it is a match
 
+A net pair may also be MatchWithWarning, which the comparer gives a net it
+picked from a group of interchangeable nets (the node A of one of several
+identical units, in an array); the circuit pair is still a match only when the
+whole netlists are equivalent. A device pair with a warning has parameters
+that differ and fails. The line counts the nets matched that way.
+
 where STEM is the GDS file name up to its first dot, as the deck names it.
 Anything else fails with a one-line reason. The deck purges circuits that
 hold no device, so a cell without devices leaves nothing to compare and its
@@ -35,6 +41,7 @@ prints one line per cell and a verdict line, and exits 1 if any cell fails.
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import functools
 import os
 import shutil
@@ -75,6 +82,7 @@ class Result:
     devices: int = 0
     nets: int = 0
     pins: int = 0
+    ambiguous: int = 0
     seconds: float = 0.0
     run_dir: Path | None = None
     stand_in: str = ""
@@ -84,6 +92,8 @@ class Result:
             detail = self.stand_in
         elif self.passed:
             detail = f"{self.devices} devices, {self.nets} nets, {self.pins} pins matched"
+            if self.ambiguous:
+                detail += f" ({self.ambiguous} nets within groups of interchangeable nets)"
         else:
             detail = self.reason
         return f"{self.cell:<20} {'PASS' if self.passed else 'FAIL'}  {detail}  ({self.seconds:.1f} s)"
@@ -124,12 +134,17 @@ def _name(item) -> str:
     return item.expanded_name() if item is not None else "(none)"
 
 
+# a net picked from a group of interchangeable nets
+AMBIGUOUS = "MatchWithWarning"
+
+
 def _first_mismatch(xref, pair) -> str:
     """Name the first pair that is not a match, nets before devices before pins."""
     kinds = (("net", xref.each_net_pair), ("device", xref.each_device_pair), ("pin", xref.each_pin_pair))
     for kind, each in kinds:
+        accepted = ("Match", AMBIGUOUS) if kind == "net" else ("Match",)
         bad = sorted((_name(item.first()), _name(item.second()), _status(item))
-                     for item in each(pair) if _status(item) != "Match")
+                     for item in each(pair) if _status(item) not in accepted)
         if bad:
             layout, schematic, status = bad[0]
             more = f" and {len(bad) - 1} more" if len(bad) > 1 else ""
@@ -181,9 +196,10 @@ def read_database(path: Path, top: str) -> Result:
     devices = sum(1 for _ in xref.each_device_pair(top_pair))
     nets = sum(1 for _ in xref.each_net_pair(top_pair))
     pins = sum(1 for _ in xref.each_pin_pair(top_pair))
+    ambiguous = sum(1 for item in xref.each_net_pair(top_pair) if _status(item) == AMBIGUOUS)
     if devices == 0:
         return _fail(top, f"top cell {top} matched with no devices, which compares nothing")
-    return Result(top, True, "", devices, nets, pins)
+    return Result(top, True, "", devices, nets, pins, ambiguous)
 
 
 def judge(run_dir: Path, gds: Path, top: str, returncode: int | None) -> Result:
@@ -248,8 +264,7 @@ def run(top: str, gds: Path, netlist: Path, run_dir: Path, timeout: float = TIME
     python = deck_python(python)
 
     def timed(result: Result) -> Result:
-        return Result(result.cell, result.passed, result.reason, result.devices, result.nets, result.pins,
-                      time.monotonic() - started, run_dir)
+        return dataclasses.replace(result, seconds=time.monotonic() - started, run_dir=run_dir)
 
     for label, path in (("GDS", gds), ("netlist", netlist)):
         if not path.is_file():
@@ -304,8 +319,8 @@ def stand_in(result: Result, gds: Path, netlist: Path) -> Result:
     own = nets.check(gds, netlist)
     words = "kit deck compares nothing in a cell without devices; label-net check stands in"
     if own.passed:
-        return Result(result.cell, True, "", 0, own.nets, own.ports, result.seconds, result.run_dir,
-                      f"{words}: {own.ports} ports on {own.nets} nets")
+        return Result(result.cell, True, "", 0, own.nets, own.ports, seconds=result.seconds,
+                      run_dir=result.run_dir, stand_in=f"{words}: {own.ports} ports on {own.nets} nets")
     return _fail(result.cell, f"{words} and fails: {own.reason}", seconds=result.seconds, run_dir=result.run_dir)
 
 

@@ -36,3 +36,17 @@ def moscap_parallel(name: str, w: float, l: float) -> Circuit:
                    [mos("XC1", PMOS, "SIG", "BN", "SIG", "SIG", w, l),
                     mos("XC2", PMOS, "BP", "SIG", "BP", "BP", w, l)],
                    title="parallel-compensated pair")
+
+
+def cap_array(name: str, slots: tuple[tuple[str, ...], ...], widths: dict[str, float], names: tuple[str, ...],
+              l: float, switch_w: float, switch_l: float) -> Circuit:
+    # one series unit per slot; a dummy holds both plates on VCM
+    devices = []
+    for index, net in enumerate(net for line in slots for net in line):
+        summing = "VCM" if net == "VCM" else "SUM"
+        node = f"A{index}"
+        devices += [mos(f"XP{index}", PMOS, net, node, net, net, widths[net], l),
+                    mos(f"XQ{index}", PMOS, summing, node, summing, summing, widths[net], l),
+                    mos(f"XR{index}", NMOS, node, "RST", "VSS", "VSS", switch_w, switch_l)]
+    return Circuit(name, (*names, "SUM", "VCM", "RST", "VSS"), devices,
+                   title="common-centroid array of series units")

@@ -17,6 +17,7 @@ Box = tuple[float, float, float, float]
 
 TAP_WIDTH = snap(rule("Cnt.a") + 2 * rule("Cnt.c"))
 VIA_PAD = snap(rule("V1.a") + 2 * rule("V1.c1"))
+INNER_PAD = snap(rule("M2.d") / VIA_PAD + 0.03)
 
 
 def rect(component: gf.Component, layer, box: Box) -> None:
@@ -59,11 +60,30 @@ def contacts_along(component: gf.Component, box: Box, inset: float = 0.0) -> Non
 
 def via1(component: gf.Component, x: float, y: float) -> None:
     """Via1 centred at (x, y) with Metal1 and Metal2 pads around it."""
+    via(component, LAYER.VIA1, LAYER.METAL1, LAYER.METAL2, x, y)
+
+
+def via(component: gf.Component, cut, below, above, x: float, y: float) -> None:
+    """One via centred at (x, y) with square pads on the metals either side."""
     half = rule("V1.a") / 2
     pad = VIA_PAD / 2
-    rect(component, LAYER.VIA1, (x - half, y - half, x + half, y + half))
-    rect(component, LAYER.METAL1, (x - pad, y - pad, x + pad, y + pad))
-    rect(component, LAYER.METAL2, (x - pad, y - pad, x + pad, y + pad))
+    rect(component, cut, (x - half, y - half, x + half, y + half))
+    rect(component, below, (x - pad, y - pad, x + pad, y + pad))
+    rect(component, above, (x - pad, y - pad, x + pad, y + pad))
+
+
+def via_stack(component: gf.Component, x: float, y: float, top: int) -> None:
+    """Vias from Metal1 up to Metal `top` at one point.
+
+    An inner pad of one via alone is under the M2.d area, so the inner metals
+    get a pad stretched along x.
+    """
+    metals = (LAYER.METAL1, LAYER.METAL2, LAYER.METAL3, LAYER.METAL4)
+    cuts = (LAYER.VIA1, LAYER.VIA2, LAYER.VIA3)
+    for level in range(top - 1):
+        via(component, cuts[level], metals[level], metals[level + 1], x, y)
+    for metal in metals[1:top - 1]:
+        rect(component, metal, (x - INNER_PAD / 2, y - VIA_PAD / 2, x + INNER_PAD / 2, y + VIA_PAD / 2))
 
 
 # ------------------------------------------------------------------------------
@@ -111,6 +131,8 @@ class Metal:
 
 METAL1 = Metal(LAYER.METAL1, LAYER.METAL1_PIN, LAYER.METAL1_TEXT)
 METAL2 = Metal(LAYER.METAL2, LAYER.METAL2_PIN, LAYER.METAL2_TEXT)
+METAL3 = Metal(LAYER.METAL3, LAYER.METAL3_PIN, LAYER.METAL3_TEXT)
+METAL4 = Metal(LAYER.METAL4, LAYER.METAL4_PIN, LAYER.METAL4_TEXT)
 
 
 def pin(component: gf.Component, name: str, box: Box, metal: Metal = METAL1, orientation: float = 90) -> None:

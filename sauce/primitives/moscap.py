@@ -18,7 +18,7 @@ import gdsfactory as gf
 from sauce.devices import SD_EXTENSION, mos_body, snap
 from sauce.primitives import params
 from sauce.primitives.draw import (TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, place_body,
-                                   rect, tap_ring, via1)
+                                   rect, shift, tap_ring, via1)
 from sauce.tech import LAYER
 from sauce.tech.rules import rule
 
@@ -68,13 +68,19 @@ def gate_head(component: gf.Component, dx: float, dy: float, w: float, l: float)
     return bar
 
 
+def core_inner(w: float, l: float) -> Box:
+    """Inner edge of a core's n-well tap ring, from the core's Activ origin."""
+    width = snap(l + 2 * SD_EXTENSION)
+    return (-RING_GAP, -RING_GAP, width + RING_GAP, w + RING_GAP_TOP)
+
+
 def capacitor_core(component: gf.Component, dx: float, dy: float, w: float, l: float, body: str) -> Core:
     """One pmos capacitor with its gate head and n-well tap ring."""
     place_body(component, mos_body("sg13_lv_pmos", w, l, body), dx, dy)
     width = snap(l + 2 * SD_EXTENSION)
     bar = gate_head(component, dx, dy, w, l)
 
-    inner = (dx - RING_GAP, dy - RING_GAP, dx + width + RING_GAP, dy + w + RING_GAP_TOP)
+    inner = shift(core_inner(w, l), dx, dy)
     ring = tap_ring(component, inner, p_type=False)
     nwell = grow(ring, rule("NW.e"))
     rect(component, LAYER.NWELL, nwell)

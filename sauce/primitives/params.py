@@ -14,6 +14,7 @@ BIAS_RANGE = (0.55, 0.75)
 SWITCH_WIDTH_RANGE = (0.15, 2.0)
 SWITCH_LENGTH_RANGE = (0.13, 1.0)
 RING_BOX_RANGE = (0.5, 500.0)
+RINGS_RANGE = (1, 4)
 DEVICES = ("sg13_lv_pmos",)
 FORMS = ("series", "parallel")
 
@@ -48,6 +49,13 @@ def check_flag(name: str, value) -> bool:
     return value
 
 
+def check_count(name: str, value, allowed: tuple[int, int]) -> int:
+    low, high = allowed
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise ValueError(f"{name}={value!r} is out of range; allowed whole numbers {low} to {high}")
+    return value
+
+
 LENGTHS = {
     "w": WIDTH_RANGE, "l": LENGTH_RANGE,
     "switch_w": SWITCH_WIDTH_RANGE, "switch_l": SWITCH_LENGTH_RANGE,
@@ -68,6 +76,11 @@ def validate(arguments: dict) -> None:
             one_of(name, value, BODIES)
         elif name == "well_ring":
             check_flag(name, value)
+        elif name == "rings":
+            check_count(name, value, RINGS_RANGE)
+        elif name == "capacitors":
+            from sauce.primitives.cap_array import parse
+            parse(value)
         else:
             raise ValueError(f"{name}={value!r}: no range is known for this parameter")
 

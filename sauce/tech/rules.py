@@ -64,6 +64,20 @@ RULES: dict[str, float] = {
     "M2.e": 0.24,    # space beside a line over 0.39 um wide
     "M2.c": 0.005,   # enclosure of Via1
     "M2.c1": 0.05,   # end-of-line enclosure of Via1
+    "M2.d": 0.144,   # area, um2
+
+    # Via2, Metal3, Via3 and Metal4: the Metal2 values repeat
+    "V2.a": 0.19,    # width, exact
+    "V2.b": 0.22,    # space
+    "M3.a": 0.20,    # width
+    "M3.b": 0.21,    # space
+    "M3.c1": 0.05,   # end-of-line enclosure of Via2
+    "M3.d": 0.144,   # area, um2
+    "V3.a": 0.19,    # width, exact
+    "V3.b": 0.22,    # space
+    "M4.a": 0.20,    # width
+    "M4.b": 0.21,    # space
+    "M4.c1": 0.05,   # end-of-line enclosure of Via3
 
     # latch-up
     "LU.b": 20.0,    # N+Activ in PWell to a pSD tie
