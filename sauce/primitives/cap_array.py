@@ -52,6 +52,9 @@ BUS_PITCH = 0.60
 BUS_GAP = 0.60
 LINE_WIDTH = VIA_PAD
 
+# tracks keep this far from a P core's centre, where node A leaves for the lane
+CLEAR = 0.50
+
 # a lone unit of a whole capacitor may leave its centroid this far off, in steps
 LONE_OFFSET = 0.5
 
@@ -463,6 +466,73 @@ def merge_wells(component: gf.Component, slots: list[Slot], grid: Plan) -> int:
     return len(fills)
 
 
+def channel_pairs(columns: int) -> list[tuple[int | None, int | None]]:
+    """(left, right) columns whose P cores face one channel; None past an edge."""
+    pairs = [(None, 0)]
+    pairs += [(column, column + 1) for column in range(1, columns - 1, 2)]
+    if columns % 2 == 0:
+        pairs.append((columns - 1, None))
+    return pairs
+
+
+def assign_tracks(slots: list[Slot], left: int | None, right: int | None,
+                  order: list[str]) -> list[tuple[float, str, tuple[int, ...]]]:
+    """Tracks of one channel as (x, net, columns served).
+
+    A track over a P core's outer half serves that column alone; a track in the
+    gap serves both, through a Metal1 tab from each ring. Tracks keep CLEAR from
+    the core's centre, so none crosses a node-A wire, which runs from the
+    centre towards the lane.
+    """
+    rings = {column: next(slot for slot in slots if slot.column == column and slot.row == 0).rings["P"]
+             for column in (left, right) if column is not None}
+    nets = {column: [net for net in order if any(slot.column == column and slot.net == net for slot in slots)]
+            for column in rings}
+    reach = rule("M1.b") + VIA_PAD / 2
+    places = {}
+    if left is not None:
+        ring = rings[left]
+        start, stop = ring[2] - VIA_PAD / 2, (ring[0] + ring[2]) / 2 + CLEAR
+        places[(left,)] = [snap(start - index * TRACK_PITCH)
+                           for index in range(int((start - stop) / TRACK_PITCH + 1e-6) + 1)]
+    if right is not None:
+        ring = rings[right]
+        start, stop = ring[0] + VIA_PAD / 2, (ring[0] + ring[2]) / 2 - CLEAR
+        places[(right,)] = [snap(start + index * TRACK_PITCH)
+                            for index in range(int((stop - start) / TRACK_PITCH + 1e-6) + 1)]
+    if left is not None and right is not None:
+        low, high = rings[left][2] + reach, rings[right][0] - reach
+        count = int((high - low) / TRACK_PITCH + 1e-6) + 1
+        middle = (low + high) / 2
+        places[(left, right)] = [snap(middle + (index - (count - 1) / 2) * TRACK_PITCH) for index in range(count)]
+
+    result = []
+
+    def take(key, net, users):
+        if not places.get(key):
+            return False
+        result.append((places[key].pop(0), net, users))
+        return True
+
+    both = (left, right)
+    shared = [net for net in order if left is not None and right is not None
+              and net in nets[left] and net in nets[right]]
+    for net in shared:
+        if not take(both, net, both):
+            if not (take((left,), net, (left,)) and take((right,), net, (right,))):
+                raise ValueError(f"channel between columns {left} and {right}: no room for the track of {net}")
+    for column in (left, right):
+        if column is None:
+            continue
+        for net in nets[column]:
+            if net in shared:
+                continue
+            if not (take((column,), net, (column,)) or take(both, net, (column,))):
+                raise ValueError(f"{len(nets[column])} tracks do not fit beside the cores of column {column}; "
+                                 f"a wider core or fewer capacitors is needed")
+    return result
+
+
 @params.checked
 @gf.cell
 def cap_array(capacitors: tuple = BINARY_124, w: float = 3.0, l: float = 3.0, bias: float = 0.6,
@@ -501,23 +571,26 @@ def cap_array(capacitors: tuple = BINARY_124, w: float = 3.0, l: float = 3.0, bi
     rst_y = snap(outer[1] - BUS_GAP)
     half = LINE_WIDTH / 2
 
-    # Metal4 tracks over each column's P cores, one per net
+    # Metal4 tracks in the channels between facing P cores
     right_end = outer[2]
-    for column in range(grid.total_columns):
-        plate = next(slot for slot in slots if slot.column == column and slot.row == 0).rings["P"]
-        centre = (plate[0] + plate[2]) / 2
-        reach = (plate[2] - plate[0]) / 2 - VIA_PAD / 2
-        for index, net in enumerate(tracks):
-            x = snap(centre + (index - (len(tracks) - 1) / 2) * TRACK_PITCH)
-            if abs(x - centre) > reach + 1e-9:
-                raise ValueError(f"{len(tracks)} tracks do not fit over a core of l={l:g} um; "
-                                 f"allowed at most {int(2 * reach / TRACK_PITCH) + 1}")
-            rect(component, LAYER.METAL4, (x - TRACK_WIDTH / 2, outer[1], x + TRACK_WIDTH / 2, bus_y[net] + half))
+    for left, right in channel_pairs(grid.total_columns):
+        for x, net, users in assign_tracks(slots, left, right, tracks):
+            stacks = []
+            for slot in slots:
+                if slot.column in users and slot.net == net:
+                    ring = slot.rings["P"]
+                    top = slot.column == left
+                    y = snap(ring[3] - TAP_WIDTH / 2) if top else snap(ring[1] + TAP_WIDTH / 2)
+                    if not ring[0] + VIA_PAD / 2 <= x <= ring[2] - VIA_PAD / 2:
+                        edge = ring[2] - TAP_WIDTH if top else ring[0] + TAP_WIDTH
+                        rect(component, LAYER.METAL1, (min(edge, x - half), y - TAP_WIDTH / 2,
+                                                       max(edge, x + half), y + TAP_WIDTH / 2))
+                    via_stack(component, x, y, top=4)
+                    stacks.append(y)
+            rect(component, LAYER.METAL4, (x - TRACK_WIDTH / 2, min(stacks) - half,
+                                           x + TRACK_WIDTH / 2, bus_y[net] + half))
             via(component, LAYER.VIA3, LAYER.METAL3, LAYER.METAL4, x, bus_y[net])
             right_end = max(right_end, x + half)
-            for slot in slots:
-                if slot.column == column and slot.net == net:
-                    via_stack(component, x, snap(slot.rings["P"][3] - TAP_WIDTH / 2), top=4)
 
     # SUM risers in the S gaps
     for column in range(0, grid.total_columns - 1, 2):
