@@ -57,6 +57,16 @@ let cf_ratio = ccf_ff / cb0_ff
 let weight15 = (cb0_ff + cb1_ff + cb2_ff + cb3_ff) / (ccf_ff + ccfh_ff + ct2_ff)
 let csum_ff = cb0_ff + cb1_ff + cb2_ff + cb3_ff + ccf_ff + ccfh_ff + ct0_ff + ct1_ff + ct2_ff
 print b1_ratio b2_ratio b3_ratio cf_ratio weight15 csum_ff
+
+* capacitance per unit at every code 1 to 15, and its spread over the codes
+let code = vector(15) + 1
+let bit0 = code - 2 * floor(code / 2)
+let bit1 = floor(code / 2) - 2 * floor(code / 4)
+let bit2 = floor(code / 4) - 2 * floor(code / 8)
+let bit3 = floor(code / 8)
+let unit = (bit0 * cb0_ff + bit1 * cb1_ff + bit2 * cb2_ff + bit3 * cb3_ff) / code
+let spread_pct = 100 * (vecmax(unit) - vecmin(unit)) / mean(unit)
+print spread_pct
 .endc
 
 .end
