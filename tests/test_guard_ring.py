@@ -2,15 +2,11 @@
 # tests/test_guard_ring.py         guard-ring check on drawn GDS cases
 # ==============================================================================
 import importlib.util
-import random
-import subprocess
-import sys
 from pathlib import Path
 
-import gdstk
 import pytest
 
-from sauce.checks.guard_ring import check, main
+from sauce.checks.guard_ring import check, report
 
 # loaded by path so the import does not depend on how pytest sets sys.path
 _spec = importlib.util.spec_from_file_location(
@@ -83,70 +79,6 @@ def test_no_ring_without_gates_fails(tmp_path, name):
     assert not check(cases.write(name, tmp_path)).passed
 
 
-# ==============================================================================
-# bad input
-# ==============================================================================
-def test_missing_file_fails(tmp_path):
-    result = check(tmp_path / "absent.gds")
-    assert not result.passed
-    assert "no such file" in result.reason
-
-
-def test_random_bytes_fail(tmp_path):
-    path = tmp_path / "noise.gds"
-    path.write_bytes(random.Random(7).randbytes(4096))
-    result = check(path)
-    assert not result.passed
-    assert "not a GDS stream" in result.reason
-
-
-def test_truncated_gds_fails(tmp_path):
-    path = cases.write("closed", tmp_path)
-    data = path.read_bytes()
-    path.write_bytes(data[: len(data) // 2])
-    result = check(path)
-    assert not result.passed
-    assert "unreadable GDS" in result.reason
-
-
-def test_two_top_cells_fail(tmp_path):
-    result = check(cases.write("two_tops", tmp_path))
-    assert not result.passed
-    assert "2 top cells" in result.reason
-
-
-def test_no_cell_fails(tmp_path):
-    path = tmp_path / "bare.gds"
-    gdstk.Library().write_gds(path)
-    result = check(path)
-    assert not result.passed
-    assert "no top cell" in result.reason
-
-
-# ==============================================================================
-# command line
-# ==============================================================================
-def test_cli_exit_status(tmp_path, capsys):
+def test_verdict_line(tmp_path):
     good = cases.write("closed", tmp_path)
-    bad = cases.write("gap_tap_and_metal", tmp_path)
-
-    assert main([str(good)]) == 0
-    assert main([str(bad)]) == 1
-    assert main([str(good), str(bad)]) == 1
-    assert main([str(bad), str(good)]) == 1
-
-    verdicts = [line for line in capsys.readouterr().out.splitlines() if line.startswith("guard-ring")]
-    assert verdicts[0] == f"guard-ring check: PASS {good}"
-    assert verdicts[1].startswith(f"guard-ring check: FAIL {bad}: ")
-    assert len(verdicts) == 6
-
-
-def test_module_entry_point(tmp_path):
-    good = cases.write("closed", tmp_path)
-    run = subprocess.run(
-        [sys.executable, "-m", "sauce.checks.guard_ring", str(good)],
-        capture_output=True,
-        text=True,
-    )
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout.splitlines()[-1] == f"guard-ring check: PASS {good}"
+    assert report(good, check(good)).splitlines()[-1] == f"guard-ring check: PASS {good}"

@@ -1,10 +1,11 @@
 # ==============================================================================
-# sauce/checks/gds.py              reading a layout for the checks
+# sauce/checks/gds.py              GDS reading and command line for the checks
 # ==============================================================================
-"""GDS reading shared by the layout checks: one top cell, flat regions."""
+"""GDS reading and the command line shared by the layout checks."""
 
 from __future__ import annotations
 
+import argparse
 from pathlib import Path
 
 import klayout.db as kdb
@@ -53,6 +54,39 @@ def open_top(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
     if top is None:
         raise ValueError(f"{path}: {problem}")
     return layout, top
+
+
+def judged_top(path: Path) -> tuple[kdb.Layout | None, kdb.Cell | None, str]:
+    """The layout and its one top cell, and the reason a check can't judge them.
+
+    An empty top cell comes back with its reason, so that the caller can name it.
+    """
+    layout, problem = read(path)
+    if layout is None:
+        return None, None, problem
+    top, problem = single_top(layout)
+    if top is None:
+        return None, None, problem
+    if top.bbox().empty():
+        return layout, top, f"empty layout, top cell {top.name} has no shapes"
+    return layout, top, ""
+
+
+def run_files(argv, prog: str, description: str, check, report, failure) -> int:
+    """Check every GDS file named in argv, print each report, 1 if any fails."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("files", nargs="+", metavar="FILE", help="GDS file")
+    arguments = parser.parse_args(argv)
+
+    failed = 0
+    for path in arguments.files:
+        try:
+            result = check(path)
+        except Exception as error:  # a crash is a fail, never a skip
+            result = failure(f"check crashed ({type(error).__name__}: {error})")
+        print(report(path, result))
+        failed += not result.passed
+    return 1 if failed else 0
 
 
 def region(layout: kdb.Layout, top: kdb.Cell, layer) -> kdb.Region:

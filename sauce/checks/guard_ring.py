@@ -28,7 +28,7 @@ fails.
 prints a summary and a verdict line per file and exits 1 if any file fails.
 """
 
-import argparse
+import functools
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -94,15 +94,9 @@ def _format_box(box: tuple[float, float, float, float]) -> str:
 # ==============================================================================
 def check(path) -> Result:
     """Check one GDS file and return the verdict with its counts."""
-    path = Path(path)
-    layout, problem = gds.read(path)
-    if layout is None:
-        return Result(False, problem)
-    top, problem = gds.single_top(layout)
-    if top is None:
-        return Result(False, problem)
-    if top.bbox().empty():
-        return Result(False, f"empty layout, top cell {top.name} has no shapes", top=top.name)
+    layout, top, problem = gds.judged_top(Path(path))
+    if problem:
+        return Result(False, problem, top=top.name if top else "")
 
     activ = gds.region(layout, top, LAYER.ACTIV)
     gatpoly = gds.region(layout, top, LAYER.GATPOLY)
@@ -178,22 +172,14 @@ def report(path, result: Result) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m sauce.checks.guard_ring",
-        description="Fail unless a closed, contacted p+ substrate-tap ring encloses every gate.",
+    return gds.run_files(
+        argv,
+        "python -m sauce.checks.guard_ring",
+        "Fail unless a closed, contacted p+ substrate-tap ring encloses every gate.",
+        check,
+        report,
+        functools.partial(Result, False),
     )
-    parser.add_argument("files", nargs="+", metavar="FILE", help="GDS file")
-    arguments = parser.parse_args(argv)
-
-    failed = 0
-    for path in arguments.files:
-        try:
-            result = check(path)
-        except Exception as error:  # a crash is a fail, never a skip
-            result = Result(False, f"check crashed ({type(error).__name__}: {error})")
-        print(report(path, result))
-        failed += not result.passed
-    return 1 if failed else 0
 
 
 if __name__ == "__main__":
