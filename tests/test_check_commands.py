@@ -16,6 +16,7 @@ CASES = Path(__file__).parent / "cases"
 # check: verdict prefix, its cases module, a passing case, a failing case
 CHECKS = {
     "guard_ring": ("guard-ring check", "guard_ring_cases", "closed", "gap_tap_and_metal"),
+    "centroid":   ("centroid check", "centroid_cases", "correct", "swapped"),
 }
 
 # kind of bad file: words the reason must hold
