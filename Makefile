@@ -14,7 +14,7 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views cells check-rings kit-lvs signoff test clean
+.PHONY: all tools venv views cells check-rings check-centroid kit-lvs signoff test clean
 
 # ------------------------------------------------------------------------------
 # build
@@ -47,6 +47,10 @@ cells: venv
 check-rings: venv
 	$(PY) -m sauce.checks.guard_ring build/gds/pcell/*.gds build/gds/gdstk/*.gds
 
+# a glob that matches nothing is passed on as written and fails as a missing file
+check-centroid: venv
+	$(PY) -m sauce.checks.centroid build/gds/pcell/cap_array*.gds build/gds/gdstk/cap_array*.gds
+
 kit-lvs: venv
 	$(PY) -m sauce.checks.kit_lvs --body pcell -j $(JOBS)
 	$(PY) -m sauce.checks.kit_lvs --body gdstk -j $(JOBS)
@@ -58,6 +62,7 @@ signoff:
 test: all
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory signoff
 

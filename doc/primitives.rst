@@ -179,6 +179,8 @@ Each cell passes the checks below in ``make test``.
      - ``signoff run signoff/primitives.toml`` and ``-D body=gdstk``
    * - guard-ring check
      - ``make check-rings``
+   * - centroid check (capacitor arrays, section 8)
+     - ``make check-centroid``
    * - kit's KLayout LVS, deep mode
      - ``make kit-lvs``
 
@@ -207,3 +209,65 @@ build/kitlvs/run/pcell/moscap_series). The kit-LVS netlists in build/kitlvs
 therefore carry no tap device. They differ from cells/ only in writing every
 kit transistor as an M card, because the deck drops a circuit whose
 transistors are X cards.
+
+8 Centroid check
+================
+
+The centroid check judges a capacitor array from its GDS and the connectivity
+that KLayout extracts from it, never from the generator's placement. It fails
+unless the units of every capacitor share one centroid within one placement
+grid step and every unit on the array's edge is a dummy tied to VCM.
+``make check-centroid`` runs it on build/gds/pcell/cap_array*.gds and
+build/gds/gdstk/cap_array*.gds, and a pattern that matches no file fails.
+
+Activ is cut at GatPoly, so source and drain are separate conductors, and only
+the n-tap (Activ in NWell without pSD) joins its well. Cont joins Activ and
+GatPoly to Metal1, and the vias join Metal1 up to Metal4. Texts on the pin and
+text datatypes of Metal1 to Metal4 name the nets. The check describes the
+array in the terms below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Definition
+   * - pmos channel
+     - GatPoly AND Activ AND pSD, lying wholly inside NWell
+   * - plate
+     - the net of the NWell around a channel, with exactly one label
+   * - unit
+     - the channels on one gate net (node A), placed at the centroid of their gate area
+   * - capacitor
+     - the units of one set of plate nets, named by it (B0/SUM)
+   * - dummy
+     - a unit whose only plate net is VCM
+   * - grid step
+     - spacing of the unit columns (or rows), positions grouped within 5 nm, spacing even to 5 nm
+   * - common centroid
+     - mean position of every unit that is not a dummy
+   * - edge
+     - the outermost columns and rows of the grid
+
+A capacitor passes when its centroid lies at most one grid step from the
+common centroid on each axis, so exactly one step passes. Every slot of the
+edge must hold a unit, and every unit there must be a dummy. A smaller unit of
+a fractional capacitor must be centred in its slot, because its gate area sets
+its position and an off-grid unit makes the grid uneven.
+
+The check also fails on a missing or unreadable file, more than one top cell, a
+label on no metal, a labelled gate net (node A is never a port), a well without
+a label or with two, a missing VCM label, an array without pmos channels or
+without an active unit, and an uneven grid, whose step is never guessed. For
+each file it prints the grid, one line per capacitor with its unit count,
+centroid and offset in grid steps, the worst offset and the verdict. The lines
+below are those of a 7 x 5 test array with four capacitors.
+
+.. code-block:: text
+
+   cap_array.gds: top cell cap_array, 7 x 5 slots, step 12 x 5 um, 35 units, 20 dummies
+     B0/SUM: 1 unit, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
+     B1/SUM: 2 units, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
+     B2/SUM: 4 units, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
+     B3/SUM: 8 units, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
+     worst offset 0.0000 steps, B0/SUM
+   centroid check: PASS cap_array.gds: 4 capacitors, worst offset 0.0000 steps

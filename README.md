@@ -45,7 +45,7 @@ gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
 | sauce/netlist | SPICE writers that follow each circuit's topology |
 | sauce/measure | figures read from bench logs, odd and even parts of C(V) |
 | sauce/design | the series unit and the parallel pair predicted from one moscap's C(V) |
-| sauce/checks | guard-ring check, kit LVS runner |
+| sauce/checks | guard-ring check, centroid check of capacitor arrays, label-net check, kit LVS runner |
 | cells | committed SPICE netlists of the catalogue |
 | benches | ngspice decks |
 | signoff | configurations, locked limits, the pending list |
