@@ -62,6 +62,16 @@ def test_one_grid_step_on_the_grid(tmp_path, name, passed, offset):
     assert result.worst.offset == (offset, 0.0)
 
 
+def test_a_lone_unit_leaves_the_centre_in_place(tmp_path):
+    # the active units' mean lies a tenth of a step below the centre, which puts
+    # T2 past one step; the grid's centre keeps it at exactly one
+    result = check(cases.write("lone_unit", tmp_path))
+    assert result.passed, result.reason
+    offsets = {capacitor.name: capacitor.offset for capacitor in result.capacitors}
+    assert offsets["SUM/T2"] == (0.0, 1.0)
+    assert offsets["CF/SUM"][1] < 0
+
+
 @pytest.mark.parametrize("name, passed", [
     ("nudge_past", False),
     ("nudge_limit", True),
@@ -72,7 +82,8 @@ def test_one_grid_step_by_four_nanometres(tmp_path, name, passed):
     result = check(cases.write(name, tmp_path))
     assert result.passed == passed, result.reason
     assert result.worst.name == "B1/SUM"
-    expected = {"nudge_past": 1.000144, "nudge_limit": 1.0, "nudge_inside": 0.999856}[name]
+    # the B1 centroid moves half of 4 nm against a 12 um step
+    expected = {"nudge_past": 1 + 0.002 / 12, "nudge_limit": 1.0, "nudge_inside": 1 - 0.002 / 12}[name]
     assert result.worst.offset[0] == pytest.approx(expected, abs=1e-6)
 
 

@@ -31,10 +31,12 @@ first of a group form one column (or row), and the columns must be evenly
 spaced to within 5 nm. Their spacing is the grid step. An uneven grid, or one
 of a single column or row, fails rather than having its step guessed.
 
-The common centroid is the mean position of every unit that is not a dummy. A
-capacitor passes when its centroid, the mean position of its units, lies at
-most one grid step from the common centroid on each axis, so exactly one step
-passes. The outermost columns and rows form the array's edge. Every slot of
+The common centroid is the centre of the placement grid, the point about which
+a common-centroid array is symmetric. The mean of the active units would not
+serve, because a capacitor with an odd count pairs its lone unit with a dummy
+and so pulls that mean off the centre. A capacitor passes when its centroid,
+the mean position of its units, lies at most one grid step from the common
+centroid on each axis, so exactly one step passes. The outermost columns and rows form the array's edge. Every slot of
 the edge must hold a unit, and every unit there must be a dummy.
 
 A missing, unreadable or empty file fails, and so does one without labels,
@@ -326,7 +328,7 @@ def _judge(layout: kdb.Layout, top: kdb.Cell) -> Result:
     problems = _edge_problems(units, (x_origin, y_origin), step, (columns, rows))
 
     # capacitors against the common centroid
-    common = tuple(sum(unit.position[axis] for unit in active) / len(active) for axis in (0, 1))
+    common = (x_origin + (columns - 1) / 2 * x_step, y_origin + (rows - 1) / 2 * y_step)
     capacitors = []
     for key in sorted({unit.key for unit in active}):
         members = [unit for unit in active if unit.key == key]

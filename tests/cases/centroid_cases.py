@@ -71,6 +71,19 @@ TWO_IN = _ringed(
 )
 
 
+# CF's lone unit two rows below the centre, its mirror slot a dummy; T2 one
+# step above: the mean of the active units lies off the grid's centre
+LONE = _ringed(
+    "CF CF CF",
+    "CF D  CF",
+    "B1 T2 B1",
+    "CF B0 CF",
+    "CF T1 CF",
+    "CF CF CF",
+    "CF CF CF",
+)
+
+
 def _replace(rows: list[str], row: int, column: int, token: str) -> list[str]:
     tokens = [line.split() for line in rows]
     tokens[row][column] = token
@@ -79,6 +92,7 @@ def _replace(rows: list[str], row: int, column: int, token: str) -> list[str]:
 
 CASES: dict[str, dict] = {
     "correct":            {"rows": SMALL},
+    "lone_unit":          {"rows": LONE},
     "correct_reversed":   {"rows": SMALL, "reverse": True},
     "labels_on_metal4":   {"rows": SMALL, "label_metal": 4},
     "merged_wells":       {"rows": SMALL, "merge_wells": True},
