@@ -188,3 +188,25 @@ def test_report_lines(tmp_path):
     assert lines[-2:] == ["  worst offset 1.5000 steps, B1/SUM",
                           f"centroid check: FAIL {bad}: B1/SUM lies 1.5000 steps off the common centroid "
                           "in x, more than one grid step"]
+
+
+# ------------------------------------------------------------------------------
+# the catalogue's arrays
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["cap_array_124", "cap_array_stage"])
+def test_catalogue_array_passes(tmp_path, name):
+    item = entry(name)
+    result = check(write_gds(component(item, "gdstk"), item.name, tmp_path / f"{name}.gds"))
+    assert result.passed, result.reason
+    assert result.dummies > 0
+
+
+def test_binary_pattern_passes(tmp_path):
+    assert check(cases.write("binary", tmp_path)).passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: in a 3 x 3 grid no swap moves a centroid more than "
+                                       "one step, so the one-step limit lets the 1-2-4 array's swaps through")
+def test_swap_in_a_three_by_three_grid_fails(tmp_path):
+    result = check(cases.write("binary_swapped", tmp_path))
+    assert not result.passed

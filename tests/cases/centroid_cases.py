@@ -84,6 +84,19 @@ LONE = _ringed(
 )
 
 
+# the 1-2-4 array's 3 x 3 grid, and the same with B0 and a B2 unit swapped
+BINARY = _ringed(
+    "D  B2 B2",
+    "B1 B0 B1",
+    "B2 B2 D",
+)
+BINARY_SWAPPED = _ringed(
+    "D  B2 B0",
+    "B1 B2 B1",
+    "B2 B2 D",
+)
+
+
 def _replace(rows: list[str], row: int, column: int, token: str) -> list[str]:
     tokens = [line.split() for line in rows]
     tokens[row][column] = token
@@ -93,6 +106,8 @@ def _replace(rows: list[str], row: int, column: int, token: str) -> list[str]:
 CASES: dict[str, dict] = {
     "correct":            {"rows": SMALL},
     "lone_unit":          {"rows": LONE},
+    "binary":             {"rows": BINARY},
+    "binary_swapped":     {"rows": BINARY_SWAPPED},
     "correct_reversed":   {"rows": SMALL, "reverse": True},
     "labels_on_metal4":   {"rows": SMALL, "label_metal": 4},
     "merged_wells":       {"rows": SMALL, "merge_wells": True},
