@@ -11,7 +11,7 @@ sauce design review
 
 The plan of the weight stage went through one design review before any design work. It found ten faults, R1 to R10, and the plan was changed for each of them without easing a requirement (*Design review of the sauce plan*). Steps named below are those of the order of work in *sauce architecture*, section 15.
 
-Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Nothing from later steps is built yet.
+Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Step 2 is built. It holds the common-centroid array tiler cap_array with the weight stage's array and a 1-2-4 array, the centroid check with its fault, an array charge bench, and the project extraction with one junction per drawn well. Nothing from later steps is built yet.
 
 The table gives each finding with the case that fails, its severity, the fix taken in the plan and the test or run that checks it.
 
@@ -48,7 +48,7 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - medium
      - Well spacing and taps make a series unit of 52 fF take about 92 um2 (0.57 fF/um2), against about 1.24 fF/um2 for a spaced cap_cmim, so the MOS array is the larger one.
      - Density is computed per series unit with the well rules. Wells are merged by net and the node-A switches are placed in the gaps before the unit size is fixed. The stretch area comparison measures the result.
-     - The drawn series unit at 3 um by 3 um takes 90.4 um2 in its own guard ring (``moscap_series.area_um2`` of ``signoff run signoff/primitives.toml``). Step 3 adds the density figure of the density and unit-size study. Step 9 adds the cap_cmim comparison.
+     - The drawn series unit at 3 um by 3 um takes 90.4 um2 in its own guard ring (``moscap_series.area_um2`` of ``signoff run signoff/primitives.toml``). In cap_array the wells of one net merge across every gap and wells of different nets keep NW.b1 (``signoff run`` DRC on cap_array_124 and cap_array_stage; ``tests/test_cap_array.py``, ``test_slot_frame_keeps_the_well_rules``). cap_array_stage reaches 0.228 fF/um2 of summing-side capacitance (goal ``array_density`` of the same run), dummy ring included (*Capacitor array cap_array*, section 6). Step 3 adds the density and unit-size study. Step 9 adds the cap_cmim comparison.
    * - R6
      - high
      - The halved-capacitor fault planted alike in both halves makes an even-order error that cancels in the differential output. Row 1 then fails only at ss_hot, by 0.2 dB, and not at all at VCM 0.7 V.

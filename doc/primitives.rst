@@ -244,12 +244,15 @@ array in the terms below.
    * - grid step
      - spacing of the unit columns (or rows), positions grouped within 5 nm, spacing even to 5 nm
    * - common centroid
-     - mean position of every unit that is not a dummy
+     - centre of the grid, about which a common-centroid array is symmetric
    * - edge
      - the outermost columns and rows of the grid
 
 A capacitor passes when its centroid lies at most one grid step from the
-common centroid on each axis, so exactly one step passes. Every slot of the
+common centroid on each axis, so exactly one step passes. The mean of the
+active units would not serve as the common centroid, because a capacitor with
+an odd count pairs its lone unit with a dummy and pulls that mean off the
+centre (in cap_array_stage by 0.06 steps, which would put T2 past one step). Every slot of the
 edge must hold a unit, and every unit there must be a dummy. A smaller unit of
 a fractional capacitor must be centred in its slot, because its gate area sets
 its position and an off-grid unit makes the grid uneven.
@@ -260,14 +263,27 @@ a label or with two, a missing VCM label, an array without pmos channels or
 without an active unit, and an uneven grid, whose step is never guessed. For
 each file it prints the grid, one line per capacitor with its unit count,
 centroid and offset in grid steps, the worst offset and the verdict. The lines
-below are those of a 7 x 5 test array with four capacitors.
+below are those of the weight stage's array, cap_array_stage, with the kit's
+PCell bodies (``make check-centroid``).
 
 .. code-block:: text
 
-   cap_array.gds: top cell cap_array, 7 x 5 slots, step 12 x 5 um, 35 units, 20 dummies
-     B0/SUM: 1 unit, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
-     B1/SUM: 2 units, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
-     B2/SUM: 4 units, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
-     B3/SUM: 8 units, centroid (42, 12.2) um, offset (+0.0000, +0.0000) steps
-     worst offset 0.0000 steps, B0/SUM
-   centroid check: PASS cap_array.gds: 4 capacitors, worst offset 0.0000 steps
+   build/gds/pcell/cap_array_stage.gds: top cell cap_array_stage, 7 x 9 slots, step 14.71 x 6.99 um, 63 units, 29 dummies
+     B0/SUM: 1 unit, centroid (50.585, 30.36) um, offset (+0.0000, +0.0000) steps
+     B1/SUM: 2 units, centroid (50.585, 30.36) um, offset (+0.0000, +0.0000) steps
+     B2/SUM: 4 units, centroid (50.585, 30.36) um, offset (+0.0000, +0.0000) steps
+     B3/SUM: 8 units, centroid (50.585, 30.36) um, offset (+0.0000, +0.0000) steps
+     CF/SUM: 15 units, centroid (50.585, 29.428) um, offset (+0.0000, -0.1333) steps
+     CFH/SUM: 1 unit, centroid (50.585, 23.37) um, offset (+0.0000, -1.0000) steps
+     SUM/T0: 1 unit, centroid (65.295, 30.3575) um, offset (+1.0000, -0.0004) steps
+     SUM/T1: 1 unit, centroid (35.875, 30.36) um, offset (-1.0000, +0.0000) steps
+     SUM/T2: 1 unit, centroid (50.585, 37.35) um, offset (+0.0000, +1.0000) steps
+     worst offset 1.0000 steps, CFH/SUM
+   centroid check: PASS build/gds/pcell/cap_array_stage.gds: 9 capacitors, worst offset 1.0000 steps
+
+The fractional units sit one step from the centre by the tiler's rule
+(*Capacitor array cap_array*, section 4), and the whole capacitors within a
+seventh of a step. In a 3 x 3 grid such as cap_array_124's, no swap of two
+units moves a centroid more than one step, so the check cannot catch a swap
+there. ``tests/test_centroid.py`` keeps that case as a listed miss, and the
+off_centroid fault is caught on cap_array_stage.

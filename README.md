@@ -41,13 +41,13 @@ gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
 |---|---|
 | sauce/tech | SG13G2 layer map and rule values, named as in the kit's DRC deck |
 | sauce/devices | sg13_lv_pmos and sg13_lv_nmos bodies, from the kit's PCells or drawn by gdstk |
-| sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel |
+| sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel, cap_array (common-centroid array of series units) |
 | sauce/netlist | SPICE writers that follow each circuit's topology |
 | sauce/measure | figures read from bench logs, odd and even parts of C(V) |
 | sauce/design | the series unit and the parallel pair predicted from one moscap's C(V) |
 | sauce/checks | guard-ring check, centroid check of capacitor arrays, label-net check, kit LVS runner |
 | cells | committed SPICE netlists of the catalogue |
-| benches | ngspice decks |
+| benches | ngspice decks: C(V) of the capacitor cells, charge per capacitor of the weight stage's array |
 | signoff | configurations, locked limits, the pending list |
 | tests | pytest; tests/cases, tests/fixtures and tests/faults |
 | doc | datasheets, study reports, design review table |
