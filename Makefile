@@ -14,12 +14,12 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views cells check-rings kit-lvs signoff test clean
+.PHONY: all tools venv views extract cells check-rings kit-lvs signoff test clean
 
 # ------------------------------------------------------------------------------
 # build
 # ------------------------------------------------------------------------------
-all: tools venv views
+all: tools venv views extract
 
 tools:
 	for tool in $(TOOLS); do
@@ -36,6 +36,11 @@ $(VENV)/.installed: pyproject.toml
 views: venv
 	$(PY) -m sauce.build --body pcell
 	$(PY) -m sauce.build --body gdstk
+
+# Magic's netlists with one well junction per drawn well
+extract: views
+	$(PY) -m sauce.extract --body pcell -j $(JOBS)
+	$(PY) -m sauce.extract --body gdstk -j $(JOBS)
 
 # refresh the committed netlists from the writers
 cells: venv

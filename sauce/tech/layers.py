@@ -26,6 +26,14 @@ class LayerMapSG13G2(LayerMap):
     METAL2: tuple[int, int] = (10, 0)
     METAL2_PIN: tuple[int, int] = (10, 2)
     METAL2_TEXT: tuple[int, int] = (10, 25)
+    VIA2: tuple[int, int] = (29, 0)
+    METAL3: tuple[int, int] = (30, 0)
+    METAL3_PIN: tuple[int, int] = (30, 2)
+    METAL3_TEXT: tuple[int, int] = (30, 25)
+    VIA3: tuple[int, int] = (49, 0)
+    METAL4: tuple[int, int] = (50, 0)
+    METAL4_PIN: tuple[int, int] = (50, 2)
+    METAL4_TEXT: tuple[int, int] = (50, 25)
 
     # markers
     TEXT: tuple[int, int] = (63, 0)
