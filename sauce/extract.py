@@ -23,8 +23,9 @@ from typing import NamedTuple
 
 import klayout.db as kdb
 
+from sauce import primitives
 from sauce.catalogue import CATALOGUE, Entry, entry
-from sauce.checks.gds import open_top
+from sauce.checks.gds import open_top, region
 from sauce.design.wells import capacitance_ff
 from sauce.tech import LAYER
 
@@ -132,9 +133,9 @@ def wells(gds: Path) -> list[Well]:
 
     found = []
     for net in circuit.each_net():
-        region = extractor.shapes_of_net(net, nwell, True)
-        region.merge()
-        for polygon in region.each():
+        shapes = extractor.shapes_of_net(net, nwell, True)
+        shapes.merge()
+        for polygon in shapes.each():
             box = polygon.bbox()
             where = f"({box.left * dbu:g}, {box.bottom * dbu:g}) to ({box.right * dbu:g}, {box.top * dbu:g})"
             labels = sorted(names.get(net.cluster_id, ()))
@@ -144,10 +145,8 @@ def wells(gds: Path) -> list[Well]:
                 raise ValueError(f"{gds}: the well at {where} lies on a net labelled {', '.join(labels)}")
             found.append(Well(labels[0], polygon.area() * dbu * dbu, polygon.perimeter() * dbu))
 
-    drawn = kdb.Region(top.begin_shapes_rec(layout.find_layer(*tuple(LAYER.NWELL)))) \
-        if layout.find_layer(*tuple(LAYER.NWELL)) is not None else kdb.Region()
-    drawn.merge()
-    if abs(sum(well.area_um2 for well in found) - drawn.area() * dbu * dbu) > 1e-6:
+    drawn = region(layout, top, LAYER.NWELL).area() * dbu * dbu
+    if abs(sum(well.area_um2 for well in found) - drawn) > 1e-6:
         raise ValueError(f"{gds}: the traced wells do not cover all of NWell")
     return sorted(found)
 
@@ -159,8 +158,6 @@ def plate_bias(item: Entry) -> float | None:
     """The cell's bias parameter, or None for a cell without one."""
     if "bias" in item.kwargs:
         return float(item.kwargs["bias"])
-    from sauce import primitives
-
     parameter = inspect.signature(getattr(primitives, item.cell)).parameters.get("bias")
     return None if parameter is None else float(parameter.default)
 
