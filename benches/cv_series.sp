@@ -1,6 +1,6 @@
 cv_series: incremental capacitance of moscap_series with node A floating
 * ==============================================================================
-* benches/cv_series.sp            moscap_series C(V) from charge into X
+* benches/cv_series.sp            moscap_series C(V) from charge into Y
 * ==============================================================================
 
 * one unit per VCM, Y held at VCM, X stepped, node A reset through RST only
@@ -22,12 +22,15 @@ Vx060 x060 0 pwl(0 0.60 150n 0.60 200n 0.44 250n 0.44 260n 0.46 300n 0.46
 Vx075 x075 0 pwl(0 0.75 150n 0.75 200n 0.59 250n 0.59 260n 0.61 300n 0.61
 + 350n 0.74 400n 0.74 410n 0.76 450n 0.76 500n 0.89 550n 0.89 560n 0.91)
 
-* charge meters: v(q) in V is the charge delivered into X in fC
-* The simulator integrates the meter and the devices alike, so the charge
-* balances exactly even across the breakpoints, where a summed current does not.
-Fq055 0 q055 vx055 -1
-Fq060 0 q060 vx060 -1
-Fq075 0 q075 vx075 -1
+* charge meters: v(q) in V is the charge that X's step pushes into Y, in fC
+* Metered on the held plate, the figure is the plate-to-plate capacitance that
+* a switched-capacitor stage transfers. X's well junction to VSS draws its
+* charge from Vx and stays out. The simulator integrates the meter and the
+* devices alike, so the charge balances exactly even across the breakpoints,
+* where a summed current does not.
+Fq055 0 q055 vy055 1
+Fq060 0 q060 vy060 1
+Fq075 0 q075 vy075 1
 Cq055 q055 0 1f
 Cq060 q060 0 1f
 Cq075 q075 0 1f

@@ -47,6 +47,12 @@ def test_constant_capacitors_halve_and_node_a_follows_halfway():
     assert parallel_capacitance(curve, 0.6, 1.2, 0.1) == pytest.approx(208.0)
 
 
+def test_node_a_capacitance_lowers_the_charge_into_y():
+    # 104 x 104 / (104 + 104 + 8): node A's share never reaches the held plate
+    curve = Curve(GRID, np.full(len(GRID), 104.0))
+    assert series_capacitance(curve, 0.6, 0.0, node_a_ff=8.0) == pytest.approx(50.074, abs=1e-3)
+
+
 @pytest.mark.parametrize("signal", [-0.15, 0.0, 0.15])
 @pytest.mark.parametrize("slope", [1.0, -1.0])
 def test_linear_capacitors_against_the_closed_form(signal, slope):

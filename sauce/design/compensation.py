@@ -14,9 +14,10 @@ settles where its charge is unchanged,
     Q(VX - VA) + Q(VY - VA) - CA VA = Q(VCM - A0) + Q(VCM - A0) - CA A0
 
 where A0 is the level node A froze at when its switch opened and CA is node
-A's capacitance to VSS. The capacitance into X is then
+A's capacitance to VSS. The bench meters the charge that a step of X pushes
+into the held plate Y, which is
 
-    C1 (C2 + CA) / (C1 + C2 + CA),    C1 = C(VX - VA), C2 = C(VY - VA)
+    C1 C2 / (C1 + C2 + CA),    C1 = C(VX - VA), C2 = C(VY - VA)
 
 Parallel pair (moscap_parallel). C1 has its well on SIG and its gate on BN
 (VSS), C2 its gate on SIG and its well on BP (vdd), so C = C(VSIG) + C(vdd - VSIG).
@@ -118,7 +119,7 @@ def series_capacitance(curve: Curve, vcm: float, signal: float, node_a_ff: float
     a = node_a(curve, vcm, signal, node_a_ff, reset_v)
     first = curve.capacitance(vcm + signal - a)
     second = curve.capacitance(vcm - a)
-    return first * (second + node_a_ff) / (first + second + node_a_ff)
+    return first * second / (first + second + node_a_ff)
 
 
 def series_parts(curve: Curve, vcm: float, signal: float = SIGNAL_V, node_a_ff: float = 0.0,

@@ -3,12 +3,13 @@ cv_moscap_charge: moscap C at 0.6 V from charge over a 20 mV step
 * tests/cases/cv_moscap_charge.sp   moscap C(0.6 V) by transient charge
 * ==============================================================================
 
-* TOP at 0 V, BOT steps 0.59 to 0.61 V at 100 ns
-Xdut060 0 bot060 0 moscap
+* TOP held at 0 V, BOT steps 0.59 to 0.61 V at 100 ns
+Xdut060 top060 bot060 0 moscap
 Vbot060 bot060 0 pwl(0 0.59 100n 0.59 110n 0.61)
+Vtop060 top060 0 dc 0
 
-* charge meter: v(q060) in V is the charge delivered into BOT in fC
-Fq060 0 q060 vbot060 -1
+* charge meter on the held plate, as in the bench: v(q060) in V is the charge into TOP in fC
+Fq060 0 q060 vtop060 1
 Cq060 q060 0 1f
 .ic v(q060)=0
 

@@ -13,7 +13,8 @@ Vx060 x060 0 dc 0.60 ac 1
 
 .control
 ac lin 1 100meg 100meg
-let c060_ff = -imag(vx060#branch) / (2 * pi * 1e8) * 1e15
+* current into the held plate Y, as in the bench
+let c060_ff = imag(vy060#branch) / (2 * pi * 1e8) * 1e15
 print c060_ff
 .endc
 
