@@ -57,8 +57,8 @@ kit-lvs: venv
 	$(PY) -m sauce.checks.kit_lvs --body gdstk -j $(JOBS)
 
 signoff:
-	signoff run signoff/primitives.toml
-	signoff run signoff/primitives.toml -D body=gdstk
+	signoff run signoff/primitives.toml -j $(JOBS)
+	signoff run signoff/primitives.toml -D body=gdstk -j $(JOBS)
 
 test: all
 	$(PY) -m pytest -q
