@@ -90,9 +90,12 @@ room for the gate head and its Metal1 bar at M1.b from the ring.
 
 The catalogue holds each cell at its default and at a second size, W = L =
 6 um (for guard_ring, a 6 um box with the n-well ring). Areas are signoff's
-``CELL.area_um2`` and wiring capacitance its ``CELL.wiring_fF``, from
-``signoff run signoff/primitives.toml`` and the same run with
-``-D body=gdstk``, which gave equal figures.
+``CELL.area_um2``, from ``signoff run signoff/primitives.toml`` and the same
+run with ``-D body=gdstk``, which gave equal figures. Magic's wiring
+capacitance is ``CELL.wiring_fF`` of Magic's own netlist, and the well
+junctions are the totals of the project extraction at 27 C, from ``make``
+(``python -m sauce.extract``). signoff's ``CELL.wiring_fF`` of the project
+extraction is the sum of the two.
 
 .. list-table::
    :header-rows: 1
@@ -100,70 +103,80 @@ The catalogue holds each cell at its default and at a second size, W = L =
    * - Cell
      - Gate area (um2)
      - Cell area (um2)
-     - Wiring (fF)
+     - Wiring, Magic (fF)
+     - Well junctions (fF)
    * - guard_ring
      - 0
      - 21.7
+     - 0
      - 0
    * - moscap
      - 9
      - 43.5
      - 3.2
+     - 14.1
    * - moscap_series
      - 18 + 0.065
      - 90.4
      - 7.2
+     - 28.2
    * - moscap_parallel
      - 18
      - 90.4
      - 6.4
+     - 26.5
    * - guard_ring_6u
      - 0
      - 69.6
      - 1.8
+     - 15.7
    * - moscap_6u
      - 36
      - 92.0
      - 7.3
+     - 20.7
    * - moscap_series_6u
      - 72 + 0.065
      - 189.2
      - 15.5
+     - 41.4
    * - moscap_parallel_6u
      - 72
      - 189.2
      - 14.4
+     - 38.9
 
-Magic's extraction holds no well-to-substrate junction, so these cells lack
-about 10 to 13 fF per well at 0.6 V. The project extraction that adds one
-junction per drawn well is a later step and stands on the pending list.
+Each drawn well adds one junction to VSS, 14.1 fF for a 3 um plate at 0.6 V
+and 12.4 fF for the BP well of moscap_parallel at 1.2 V. Magic's IHP
+extraction does not hold it, so the project extraction adds it, and signoff
+simulates that netlist (*sauce project extraction*).
 
 5 C(V) linearity
 ================
 
 The signal moves each capacitor's bias by up to 0.15 V either way. The change of C over that signal is given as an odd part, (C(+0.15 V) - C(-0.15 V)) / 2 C(0), and an even part, ((C(+0.15 V) + C(-0.15 V)) / 2 - C(0)) / C(0). The second harmonic of the odd part cancels at the output of the fully differential stage, while the third harmonic of the even part does not, so the even part is the one that sets the stage's distortion. The benches and their method are described in *C(V) bench of the MOS capacitor cells*.
 
-The table gives both parts at VCM 0.6 V in percent at the three corners, for the schematic netlists (``python benches/run_cv.py --samples 40``) and for Magic's extraction (``signoff run signoff/primitives.toml``, equal with ``-D body=gdstk``). The last rows give the sigma of 40 mismatch samples at tt from the same two runs.
+Each bench meters the held plates, so the figures are the plate-to-plate capacitance that a switched-capacitor stage transfers, and the junction of the driven well stays out of them. The table gives both parts at VCM 0.6 V in percent at the three corners, for the schematic netlists (``python benches/run_cv.py --samples 40``) and for the project extraction (``signoff run signoff/primitives.toml``, equal with ``-D body=gdstk``). The last rows give the sigma of 40 mismatch samples at tt from the same two runs.
 
 =============== =========== ========= ========== ========= ==========
 Cell            Corner      Odd,      Even,      Odd,      Even,
                             schematic schematic  extracted extracted
 =============== =========== ========= ========== ========= ==========
-moscap          tt          8.25      -4.28      8.07      -4.18
-moscap          ss_hot      10.18     -4.95      9.93      -4.84
-moscap          ff_cold     5.69      -3.15      5.56      -3.09
-moscap_series   tt          0.019     -1.07      0.065     -1.03
-moscap_series   ss_hot      0.029     -1.35      0.091     -1.30
-moscap_series   ff_cold     0.008     -0.73      0.038     -0.70
-moscap_parallel tt          0.00      -4.28      0.00      -4.20
-moscap_parallel ss_hot      -8.21     -9.90      -8.04     -9.70
-moscap_parallel ff_cold     1.78      -2.09      1.75      -2.06
-moscap          tt, sigma   0.054     0.033      0.053     0.033
-moscap_series   tt, sigma   0.017     0.006      0.017     0.006
+moscap          tt          8.25      -4.28      8.15      -4.23
+moscap          ss_hot      10.18     -4.95      10.04     -4.89
+moscap          ff_cold     5.69      -3.15      5.62      -3.12
+moscap_series   tt          0.011     -1.07      0.031     -1.06
+moscap_series   ss_hot      0.018     -1.35      0.045     -1.34
+moscap_series   ff_cold     0.006     -0.73      0.018     -0.72
+moscap_parallel tt          0.00      -4.28      0.00      -4.22
+moscap_parallel ss_hot      -8.21     -9.90      -8.09     -9.76
+moscap_parallel ff_cold     1.78      -2.09      1.76      -2.07
+moscap          tt, sigma   0.054     0.033      0.054     0.033
+moscap_series   tt, sigma   0.017     0.007      0.017     0.006
 moscap_parallel tt, sigma   0.047     0.019      0.038     0.019
 =============== =========== ========= ========== ========= ==========
 
-The series unit cancels the odd part, but its even part stays at about a quarter of the single capacitor's. The parallel pair cancels the odd part only where both of its capacitors sit at the same bias, which is VCM 0.6 V at tt, and its even part is never smaller than one capacitor's. The series unit's even part falls from -1.94 % at VCM 0.55 V to -0.29 % at 0.75 V (tt, schematic). The figures at 0.55 and 0.75 V are in *C(V) bench of the MOS capacitor cells*, sections 3 and 8.
+The series unit cancels the odd part, but its even part stays at about a quarter of the single capacitor's. The parallel pair cancels the odd part only where both of its capacitors sit at the same bias, which is VCM 0.6 V at tt, and its even part is never smaller than one capacitor's. The series unit's even part falls from -1.95 % at VCM 0.55 V to -0.29 % at 0.75 V (tt, schematic). The figures at 0.55 and 0.75 V are in *C(V) bench of the MOS capacitor cells*, sections 3 and 8.
 
 6 Checks
 ========
@@ -181,6 +194,8 @@ Each cell passes the checks below in ``make test``.
      - ``make check-rings``
    * - kit's KLayout LVS, deep mode
      - ``make kit-lvs``
+   * - project extraction: every well traced to a labelled port
+     - ``make`` (``python -m sauce.extract``)
 
 signoff's LVS refuses a schematic with no device, so the bare guard_ring cells
 stand on the pending list with a 'tool:' reason. The kit's KLayout deck purges

@@ -44,7 +44,8 @@ gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
 | sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel |
 | sauce/netlist | SPICE writers that follow each circuit's topology |
 | sauce/measure | figures read from bench logs, odd and even parts of C(V) |
-| sauce/design | the series unit and the parallel pair predicted from one moscap's C(V) |
+| sauce/design | the series unit and the parallel pair predicted from one moscap's C(V); the kit's n-well junction capacitance (wells.py) |
+| sauce/extract.py | project extraction: Magic's netlist plus one junction per drawn well, into build/extract |
 | sauce/checks | guard-ring check, kit LVS runner |
 | cells | committed SPICE netlists of the catalogue |
 | benches | ngspice decks |
