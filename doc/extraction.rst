@@ -78,7 +78,7 @@ The value is the small-signal capacitance of the kit's ddnwpsub subcircuit with 
 
 The model refuses a bias outside 0 to 1.32 V (ground to the ff supply), an area that is not positive, a perimeter below 4 sqrt(area), and any input that is not a finite number. ``tests/test_wells.py`` compares it with ngspice AC of the kit's own subcircuit, included through cornerDIO.lib, for a well of 6 um by 5 um at 0.6 V and 1.2 V within 1 %. The two agree to five digits (14.436 fF at 0.6 V).
 
-Each well is valued at its DC bias in the stage. A plate well sits at the cell's bias parameter (``bias``, equal to VCM, 0.6 V by default). A well tied to VDD sits at 1.2 V, which holds for the BP well of moscap_parallel, the WELL ring of guard_ring and any well on a net named VDD. The capacitor is linear at that value, so the junction's own change over the signal is not modelled. The value is also taken at 27 C for every corner. For the 3 um well, ngspice gives 13.21 fF at -40 C and 14.45 fF at 85 C against 14.10 fF at 27 C.
+Each well is valued at its DC bias in the stage. A plate well sits at the cell's bias parameter (``bias``, equal to VCM, 0.6 V by default). A well tied to VDD sits at 1.2 V, which holds for the BP well of moscap_parallel, the WELL ring of guard_ring and any well on a net named VDD. The capacitor is linear at that value, so the junction's own change over the signal is not modelled. The value is also taken at 27 C for every corner. For the 3 um well, ngspice gives 13.21 fF at -40 C and 14.45 fF at 85 C against 14.10 fF at 27 C, and the SPICE level-1 temperature law of cj and vj, worked outside ngspice, gives the same to four digits. The C(V) benches leave the junction out of their figures (section 5), so this matters only from the weight stage on.
 
 4 Wells of the catalogue
 ========================
