@@ -38,7 +38,7 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - medium to high
      - The n-well plates of every series unit have a junction to substrate that neither the device model nor Magic's extraction holds, about 450 fF per summing node. Beta falls from 0.49 to about 0.4 in silicon, so rows 3 and 5 read optimistic.
      - The simulated netlist carries one ddnwpsub junction per drawn well, from its area and perimeter at its bias, handed to ``signoff`` as ``extracted = "path"``. Wells on one net are merged. The op-amp is sized for beta 0.4.
-     - Step 2 built the extraction with well junctions (``python -m sauce.extract``, run by ``make``), and ``signoff run signoff/primitives.toml`` simulates its netlist. ``tests/test_wells.py`` compares the junction model with ngspice AC of the kit's ddnwpsub, and ``tests/test_extract.py`` compares the wells of moscap and moscap_series with a hand count and fails an unlabelled, floating or shorted well. Step 7 adds the check of the summing-node capacitance against a hand count of the wells and runs rows 3 and 5 on that netlist.
+     - Step 2 built the extraction with well junctions (``python -m sauce.extract``, run by ``make``), and ``signoff run signoff/primitives.toml`` simulates its netlist. ``tests/test_wells.py`` compares the junction model with ngspice AC of the kit's ddnwpsub, and ``tests/test_extract.py`` compares the wells of moscap and moscap_series with a hand count and fails an unlabelled, floating or shorted well. ``tests/test_cap_array.py`` (``test_summing_wells_against_a_hand_count``) compares the summing node's junctions in cap_array_124's project extraction with a hand count of its two merged SUM wells (59.86 fF). cap_array_stage's summing node carries 219 fF in three merged wells. Step 7 runs rows 3 and 5 on that netlist.
    * - R4
      - medium
      - A plain two-stage op-amp at 1.2 V reaches at most 54.5 dB, while row 3 at beta 0.4 needs 68 to 69 dB.

@@ -158,6 +158,35 @@ The table gives the report build/extract/pcell/moscap_series.wells.txt of ``make
      - 38.94
      - 14.43
 
+The arrays merge the wells of one net across the gaps between slots (*Capacitor
+array cap_array*, section 1), so they hold fewer and larger wells than their
+units would alone. The table gives their reports from the same ``make``; both
+bodies gave the same.
+
+.. list-table:: Junctions of the arrays at 27 C
+   :header-rows: 1
+   :widths: 24 16 30 30
+
+   * - Cell
+     - Wells
+     - SUM wells (fF)
+     - All wells (fF)
+   * - cap_array_124
+     - 16
+     - 2 wells, 59.86
+     - 460.02
+   * - cap_array_stage
+     - 45
+     - 3 wells, 219.22
+     - 1169.57
+
+The summing node of cap_array_stage carries 219 fF of junction, where 34
+separate wells of 14.1 fF would give 480 fF (the plan estimated about
+450 fF). A hand count of cap_array_124's two SUM wells, one of 5.48 um by
+12.18 um (66.74 um2, 35.32 um) and one L of 193.72 um2 and 63.86 um, gives
+21.37 + 38.49 = 59.86 fF at 0.6 V, equal to the project extraction's SUM
+capacitors (``tests/test_cap_array.py``, ``test_summing_wells_against_a_hand_count``).
+
 The well of the 3 um unit (14.1 fF at 0.6 V) lies a little above the 10 to 13 fF estimated in the plan (*sauce architecture*, section 4). Its perimeter and corner terms give 90 % of it, so a larger unit adds less junction per femtofarad of gate.
 
 5 Effect on the benches
@@ -180,3 +209,5 @@ The tests below run in ``make test``.
      - the model against ngspice AC of ddnwpsub at 0.6 V and 1.2 V, a hand value, bias just past both ends of its range, a negative or zero area, a perimeter too short for its area, and garbled input
    * - ``tests/test_extract.py``
      - the wells of moscap and moscap_series against the hand count, each bias, a well reached through every via up to Metal4, p+ Activ tying no well, an unlabelled, floating or shorted well, a label off its metal, a missing or garbled GDS or Magic netlist, and signoff missing from PATH
+   * - ``tests/test_cap_array.py``
+     - the SUM capacitors of cap_array_124's project extraction against the hand count of its two SUM wells, within 1 %

@@ -166,3 +166,40 @@ def test_array_records_its_grid():
     assert cell.info["units"] == 7 and cell.info["dummies"] == 18
     assert cell.info["fills"] > 0
     assert "B1|B0|B1" in "".join(cell.info["slots"])
+
+
+# ------------------------------------------------------------------------------
+# summing node's wells in the project extraction
+# ------------------------------------------------------------------------------
+def junction_by_hand(area: float, perimeter: float, volts: float) -> float:
+    """fF of one ddnwpsub well (xd = 0): area, sidewall and the pj = 14.4 corner."""
+    area_term = 70.13e-3 * area * (1 + volts / 0.3357) ** -0.3874
+    side_term = 471.3008e-3 * perimeter * (1 + volts / 0.6372219) ** -0.2842892
+    corner_term = 389.8354e-3 * 14.4 * (1 + volts / 0.51) ** -0.3029153
+    return area_term + side_term + corner_term
+
+
+@pytest.mark.slow
+def test_summing_wells_against_a_hand_count(tmp_path):
+    from sauce import extract
+
+    gds = extract.ROOT / "build" / "gds" / "gdstk" / "cap_array_124.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; run make first")
+    extract.extract(["cap_array_124"], "gdstk", 1, tmp_path)
+    cards = [line.split() for line in (tmp_path / "gdstk" / "cap_array_124.spice").read_text().splitlines()
+             if line.startswith("Cwell")]
+    summing = sum(float(card[3]) for card in cards if "SUM" in card[1:3]) * 1e15
+
+    # column 1 holds two SUM wells one above the other; columns 2 and 3 hold
+    # three and two, joined into an L across their gap (cell.info["slots"])
+    width, height, gap = FRAME.well_width, FRAME.well_height, 1.8
+    pitch = height + gap
+    tall = (width, 2 * height + gap)
+    first = (tall[0] * tall[1], 2 * (tall[0] + tall[1]))
+    column = 2 * pitch + height
+    l_area = width * column + (width + gap) * (pitch + height)
+    l_perimeter = 2 * ((2 * width + gap) + column)
+    hand = junction_by_hand(*first, 0.6) + junction_by_hand(l_area, l_perimeter, 0.6)
+    assert summing == pytest.approx(hand, rel=0.01)
+    assert hand == pytest.approx(59.86, abs=0.01)
