@@ -203,3 +203,24 @@ def test_summing_wells_against_a_hand_count(tmp_path):
     hand = junction_by_hand(*first, 0.6) + junction_by_hand(l_area, l_perimeter, 0.6)
     assert summing == pytest.approx(hand, rel=0.01)
     assert hand == pytest.approx(59.86, abs=0.01)
+
+
+def test_wells_of_one_net_merge_across_the_gaps(tmp_path):
+    from sauce import extract
+    from sauce.build import component, write_gds
+    from sauce.catalogue import entry
+
+    item = entry("cap_array_stage")
+    wells = extract.wells(write_gds(component(item, "gdstk"), item.name, tmp_path / "stage.gds"))
+    count = {}
+    for well in wells:
+        count[well.net] = count.get(well.net, 0) + 1
+
+    # one SUM well per pair of columns whose S cores face each other
+    assert count["SUM"] == 3
+
+    # two B3 units side by side in the top active row face P to P and share a
+    # well; the others stand alone
+    b3 = sorted(round(well.area_um2, 4) for well in wells if well.net == "B3")
+    assert b3[-1] == pytest.approx((2 * FRAME.well_width + 1.8) * FRAME.well_height)
+    assert b3[:-1] == [pytest.approx(FRAME.well_width * FRAME.well_height)] * 6
