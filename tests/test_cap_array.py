@@ -146,8 +146,11 @@ def test_fractional_width_must_stay_on_grid_and_above_the_minimum():
 
 
 def test_too_many_tracks_for_a_narrow_core():
-    wide = tuple((f"C{index}", 2) for index in range(9))
-    with pytest.raises(ValueError, match="tracks do not fit over a core of l=1 um"):
+    # nine two-unit capacitors fit beside 1 um cores, ten need a fifth track
+    # beside column 2
+    primitives.cap_array(capacitors=tuple((f"C{index}", 2) for index in range(9)), l=1.0, body="gdstk")
+    wide = tuple((f"C{index}", 2) for index in range(10))
+    with pytest.raises(ValueError, match="5 tracks do not fit beside the cores of column 2"):
         primitives.cap_array(capacitors=wide, l=1.0, body="gdstk")
 
 
