@@ -148,10 +148,11 @@ rings included (``cell.info["slots"]``).
 5 Catalogue
 ===========
 
-The catalogue holds the weight stage's array and a small 1-2-4 array, both at
-the default unit (W = L = 3 um). Areas are signoff's ``CELL.area_um2`` from
-``signoff run signoff/primitives.toml``; the slot pitch is 14.71 um by
-6.99 um.
+The catalogue holds the weight stage's array and a small 1-2-4 array at the
+default unit (W = L = 3 um), and the 1-2-4 array again at W = L = 6 um. Areas
+are signoff's ``CELL.area_um2`` from ``signoff run signoff/primitives.toml``.
+The slot pitch is 14.71 um by 6.99 um at the default unit and 20.71 um by
+9.99 um at 6 um.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +175,12 @@ the default unit (W = L = 3 um). Areas are signoff's ``CELL.area_um2`` from
      - 29
      - 7149.6
      - 210.3
+   * - cap_array_124_6u
+     - 5 x 5
+     - 7
+     - 18
+     - 5484.3
+     - 783.5
 
 A slot takes 102.8 um2 and an active unit of cap_array_stage 210.3 um2 once its
 share of the dummies, the buses and the ring is counted.

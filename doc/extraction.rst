@@ -179,6 +179,10 @@ bodies gave the same.
      - 45
      - 3 wells, 219.22
      - 1169.57
+   * - cap_array_124_6u
+     - 16
+     - 2 wells, 93.65
+     - 713.63
 
 The summing node of cap_array_stage carries 219 fF of junction, where 34
 separate wells of 14.1 fF would give 480 fF (the plan estimated about

@@ -66,6 +66,7 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("moscap_parallel_6u", "moscap_parallel", {"w": 6.0, "l": 6.0}),
     Entry("cap_array_124", "cap_array", {"capacitors": BINARY_124}),
     Entry("cap_array_stage", "cap_array", {"capacitors": WEIGHT_STAGE}),
+    Entry("cap_array_124_6u", "cap_array", {"capacitors": BINARY_124, "w": 6.0, "l": 6.0}),
 )
 
 
