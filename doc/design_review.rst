@@ -75,10 +75,10 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - VCM is a fixed 0.6 V reference at every corner and crossing. The crossings run outside CI before the corners close, and each failure becomes a row or a pending item.
      - Not built yet. Step 7 adds the crossing runs.
 
-2 Later cases C1 to C7
+2 Later cases C1 to C9
 ======================
 
-Seven further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3.
+Nine further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3. C8 and C9 come from the array of step 2.
 
 2.1 Output load
 ---------------
@@ -139,3 +139,11 @@ The table gives the rule taken for each case and its status. Pending items are t
      - The generators accepted VCM 0.55 to 0.75 V and units of 1 to 10 um for every cell, but the op-amp is sized for VCM 0.6 V and 1.65 pF per output.
      - The weight stage and the op-amp raise ValueError outside the VCM and unit sizes the op-amp was sized for. The primitives keep the wide ranges.
      - Not built yet. The op-amp and weight stage generators come in steps 5 and 6. The rule is on the pending list.
+   * - C8
+     - An array whose plate tracks ran over every P core for the whole height coupled 1.1 fF from B0 to SUM against 0.1 fF for the other bits, so B1 / B0 read 1.946 after extraction, and the B0 and B1 tracks held 87 fF between them.
+     - Plate tracks run in channels between facing P cores, clear of node A, the lanes and the summing side (*Capacitor array cap_array*, section 1).
+     - Built in step 2. B1 / B0 reads 1.9976 at tt after extraction, and the array_spread rows hold the spread of capacitance per unit over the codes to 0.8 % at every corner and over 40 mismatch samples (``signoff run signoff/primitives.toml``).
+   * - C9
+     - The centroid check's limit of one grid step cannot catch a swap in a 3 x 3 grid, where no swap of two units moves a centroid more than one step, so cap_array_124 passes with any two units swapped.
+     - None; the limit stays as planned. The off_centroid fault is judged on cap_array_stage, where swapping the centre unit with a corner unit moves B0 three steps.
+     - A listed miss in ``tests/test_centroid.py`` (``test_swap_in_a_three_by_three_grid_fails``, xfail).
