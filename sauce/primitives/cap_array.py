@@ -9,12 +9,11 @@ capacitor S. Odd columns are mirrored, so S faces S and P faces P across the
 column gaps. Every gap between slots is NW.b1 wide; where the wells on both
 sides share a net the gap is filled with NWell, so wells of one net merge.
 
-Each P ring climbs to Metal4 on its top side, onto the track of its net; every
-column carries one Metal4 track per capacitor and one for VCM, and the tracks
-end on Metal3 buses above the array, where the ports are labelled. S rings
-reach a Metal2 riser in their column gap, which ends on the SUM bus. The
-switch gates join Metal3 lines in the lanes and the RST bus below the array.
-Dummies hold both plates on VCM.
+Each P ring climbs to Metal4 onto the track of its net in the channel between
+two facing P cores, and the tracks end on Metal3 buses above the array, where
+the ports are labelled. S rings reach a Metal2 riser in their column gap,
+which ends on the SUM bus. The switch gates join Metal3 lines in the lanes and
+the RST bus below the array. Dummies hold both plates on VCM.
 """
 
 from __future__ import annotations
@@ -434,7 +433,7 @@ def place_slots(component: gf.Component, grid: Plan, frame: Frame, gates: dict[s
     return slots
 
 
-def merge_wells(component: gf.Component, slots: list[Slot], grid: Plan) -> int:
+def merge_wells(component: gf.Component, slots: list[Slot]) -> int:
     """NWell over each gap whose two sides share a net; returns the fills."""
     at = {(slot.row, slot.column): slot for slot in slots}
     fills = []
@@ -547,7 +546,7 @@ def cap_array(capacitors: tuple = BINARY_124, w: float = 3.0, l: float = 3.0, bi
     component = gf.Component()
 
     slots = place_slots(component, grid, frame, gates, body)
-    fills = merge_wells(component, slots, grid)
+    fills = merge_wells(component, slots)
 
     # substrate ring around every well
     extent = (0.0, 0.0, snap(grid.total_columns * frame.pitch[0] - rule("NW.b1")),
