@@ -16,7 +16,7 @@ The project extraction ``python -m sauce.extract`` therefore takes Magic's netli
 2 Finding the wells
 ===================
 
-The flattened top cell of the GDS is read with KLayout. Every merged NWell polygon is one well, and its area and perimeter (with any holes) are taken from the polygon. The well's net is traced through the conductors below, each connected to the next one in the table.
+The flattened top cell of the GDS is read with KLayout, through the same connectivity as the centroid check (``sauce.checks.gds.connectivity``). Every merged NWell polygon is one well, and its area and perimeter (with any holes) are taken from the polygon. The well's net is traced through the conductors below, each connected to the next one in the table.
 
 .. list-table:: Conductors of the well trace
    :header-rows: 1
@@ -28,6 +28,8 @@ The flattened top cell of the GDS is read with KLayout. Every merged NWell polyg
      - the n-tap Activ inside it
    * - n-tap Activ
      - Activ inside NWell and outside pSD and GatPoly, to Cont
+   * - other Activ (cut at GatPoly), GatPoly
+     - Cont only, never NWell
    * - Cont
      - Metal1
    * - Via1, Via2, Via3

@@ -21,11 +21,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-import klayout.db as kdb
-
 from sauce import primitives
 from sauce.catalogue import CATALOGUE, Entry, entry
-from sauce.checks.gds import open_top, region
+from sauce.checks.gds import connectivity, net_labels, open_top, region
 from sauce.design.wells import capacitance_ff
 from sauce.tech import LAYER
 
@@ -40,14 +38,6 @@ SUPPLY_V = 1.2
 # wells tied to VDD through a port of their own cell; every other well is a plate at the cell's bias
 SUPPLY_PORTS = {"guard_ring": ("WELL",), "moscap_parallel": ("BP",)}
 SUPPLY_NET = "VDD"
-
-METALS = (
-    (LAYER.METAL1, (LAYER.METAL1_PIN, LAYER.METAL1_TEXT)),
-    (LAYER.METAL2, (LAYER.METAL2_PIN, LAYER.METAL2_TEXT)),
-    (LAYER.METAL3, (LAYER.METAL3_PIN, LAYER.METAL3_TEXT)),
-    (LAYER.METAL4, (LAYER.METAL4_PIN, LAYER.METAL4_TEXT)),
-)
-VIAS = (LAYER.VIA1, LAYER.VIA2, LAYER.VIA3)
 
 
 class ExtractError(RuntimeError):
@@ -70,25 +60,6 @@ class Junction:
 # ==============================================================================
 # wells of a GDS
 # ==============================================================================
-def _layer(extractor: kdb.LayoutToNetlist, layout: kdb.Layout, layer, name: str) -> kdb.Region:
-    index = layout.find_layer(*tuple(layer))
-    if index is None:
-        index = layout.layer(*tuple(layer))
-    return extractor.make_layer(index, name)
-
-
-def _labels(layout: kdb.Layout, top: kdb.Cell, layers) -> list[tuple[str, kdb.Point]]:
-    found = []
-    for layer in layers:
-        index = layout.find_layer(*tuple(layer))
-        if index is None:
-            continue
-        for shape in top.begin_shapes_rec(index).each():
-            if shape.shape().is_text():
-                found.append((shape.shape().text.string, shape.trans() * shape.shape().text.trans.disp))
-    return found
-
-
 def wells(gds: Path) -> list[Well]:
     """Every merged NWell polygon with the label of its net, area and perimeter.
 
@@ -97,39 +68,15 @@ def wells(gds: Path) -> list[Well]:
     """
     layout, top = open_top(Path(gds))
     dbu = layout.dbu
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-
-    # conductors: NWell, n-tap Activ, Cont, Metal1 to Metal4
-    nwell = _layer(extractor, layout, LAYER.NWELL, "nwell")
-    activ = _layer(extractor, layout, LAYER.ACTIV, "activ")
-    psd = _layer(extractor, layout, LAYER.PSD, "psd")
-    poly = _layer(extractor, layout, LAYER.GATPOLY, "gatpoly")
-    ntap = (activ - psd - poly) & nwell
-    extractor.register(ntap, "ntap")
-    cont = _layer(extractor, layout, LAYER.CONT, "cont")
-    metals = [_layer(extractor, layout, metal, f"metal{level}") for level, (metal, _) in enumerate(METALS, 1)]
-    vias = [_layer(extractor, layout, via, f"via{level}") for level, via in enumerate(VIAS, 1)]
-    stack = [nwell, ntap, cont, metals[0]]
-    for via, metal in zip(vias, metals[1:]):
-        stack += [via, metal]
-    for conductor in stack:
-        extractor.connect(conductor)
-    for lower, upper in zip(stack, stack[1:]):
-        extractor.connect(lower, upper)
-    extractor.extract_netlist()
+    extractor, layers = connectivity(layout, top)
+    nwell = layers["nwell"]
     circuit = extractor.netlist().circuit_by_name(top.name)
     if circuit is None:
         raise ValueError(f"{gds}: no circuit {top.name} extracted")
-
-    # labels to nets
-    names: dict[int, set[str]] = {}
-    for metal, (layer, texts) in zip(metals, METALS):
-        for text, point in _labels(layout, top, texts):
-            net = extractor.probe_net(metal, point)
-            if net is None:
-                raise ValueError(f"{gds}: label {text} at ({point.x * dbu:g}, {point.y * dbu:g}) "
-                                 f"sits on no metal of layer {tuple(layer)}")
-            names.setdefault(net.cluster_id, set()).add(text)
+    try:
+        names = net_labels(layout, top, extractor, layers)
+    except ValueError as error:
+        raise ValueError(f"{gds}: {error}") from None
 
     found = []
     for net in circuit.each_net():

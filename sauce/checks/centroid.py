@@ -65,22 +65,6 @@ TOLERANCE = GRID    # um, grouping of positions and evenness of the grid
 LIMIT = 1.0         # grid steps
 DIGITS = 9          # offsets are rounded, so that exactly one step passes
 
-CONDUCTORS = (
-    ("activ", LAYER.ACTIV), ("gatpoly", LAYER.GATPOLY), ("psd", LAYER.PSD),
-    ("nwell", LAYER.NWELL), ("cont", LAYER.CONT),
-    ("metal1", LAYER.METAL1), ("via1", LAYER.VIA1), ("metal2", LAYER.METAL2),
-    ("via2", LAYER.VIA2), ("metal3", LAYER.METAL3), ("via3", LAYER.VIA3),
-    ("metal4", LAYER.METAL4),
-)
-STACK = ("cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4")
-LABELS = (
-    ("metal1", LAYER.METAL1_PIN), ("metal1", LAYER.METAL1_TEXT),
-    ("metal2", LAYER.METAL2_PIN), ("metal2", LAYER.METAL2_TEXT),
-    ("metal3", LAYER.METAL3_PIN), ("metal3", LAYER.METAL3_TEXT),
-    ("metal4", LAYER.METAL4_PIN), ("metal4", LAYER.METAL4_TEXT),
-)
-
-
 # ==============================================================================
 # results
 # ==============================================================================
@@ -141,50 +125,6 @@ def _more(number: int) -> str:
 
 def _point(point: kdb.Point, dbu: float) -> str:
     return f"({point.x * dbu:g}, {point.y * dbu:g}) um"
-
-
-# ==============================================================================
-# connectivity
-# ==============================================================================
-def _extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[kdb.LayoutToNetlist, dict[str, kdb.Region]]:
-    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {}
-    for name, layer in CONDUCTORS:
-        layers[name] = extractor.make_layer(layout.layer(*tuple(layer)), name)
-
-    pieces = layers["activ"] - layers["gatpoly"]
-    layers["ntap"] = (pieces & layers["nwell"]) - layers["psd"]
-    layers["diff"] = pieces - layers["ntap"]
-    extractor.register(layers["ntap"], "ntap")
-    extractor.register(layers["diff"], "diff")
-
-    for name in ("nwell", "ntap", "diff", "gatpoly") + STACK:
-        extractor.connect(layers[name])
-    extractor.connect(layers["nwell"], layers["ntap"])
-    for name in ("ntap", "diff", "gatpoly"):
-        extractor.connect(layers[name], layers["cont"])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    extractor.extract_netlist()
-    return extractor, layers
-
-
-def _net_names(layout, top, extractor, layers) -> dict[int, set[str]]:
-    """Label strings by net, from the texts on the metal pin and text layers."""
-    names: dict[int, set[str]] = {}
-    for metal, layer in LABELS:
-        index = layout.find_layer(*tuple(layer))
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if not shape.is_text():
-                continue
-            origin = shape.text.trans.disp
-            net = extractor.probe_net(layers[metal], origin)
-            if net is None:
-                raise Rejected(f"label {shape.text.string} at {_point(origin, layout.dbu)} sits on no {metal}")
-            names.setdefault(net.cluster_id, set()).add(shape.text.string)
-    return names
 
 
 # ==============================================================================
@@ -311,8 +251,11 @@ def _edge_problems(units: list[Unit], origin, step, slots) -> list[str]:
 # check
 # ==============================================================================
 def _judge(layout: kdb.Layout, top: kdb.Cell) -> Result:
-    extractor, layers = _extract(layout, top)
-    names = _net_names(layout, top, extractor, layers)
+    extractor, layers = gds.connectivity(layout, top)
+    try:
+        names = gds.net_labels(layout, top, extractor, layers)
+    except ValueError as error:
+        raise Rejected(str(error)) from None
     if not names:
         raise Rejected("no net labels on the pin or text layers of Metal1 to Metal4")
     if not any(DUMMY_NET in labels for labels in names.values()):

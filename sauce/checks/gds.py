@@ -10,7 +10,24 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sauce.tech import LAYER
+
 GDS_HEADER = b"\x00\x06\x00\x02"
+
+CONDUCTORS = (
+    ("activ", LAYER.ACTIV), ("gatpoly", LAYER.GATPOLY), ("psd", LAYER.PSD),
+    ("nwell", LAYER.NWELL), ("cont", LAYER.CONT),
+    ("metal1", LAYER.METAL1), ("via1", LAYER.VIA1), ("metal2", LAYER.METAL2),
+    ("via2", LAYER.VIA2), ("metal3", LAYER.METAL3), ("via3", LAYER.VIA3),
+    ("metal4", LAYER.METAL4),
+)
+STACK = ("cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4")
+LABELS = (
+    ("metal1", LAYER.METAL1_PIN), ("metal1", LAYER.METAL1_TEXT),
+    ("metal2", LAYER.METAL2_PIN), ("metal2", LAYER.METAL2_TEXT),
+    ("metal3", LAYER.METAL3_PIN), ("metal3", LAYER.METAL3_TEXT),
+    ("metal4", LAYER.METAL4_PIN), ("metal4", LAYER.METAL4_TEXT),
+)
 
 
 def read(path: Path) -> tuple[kdb.Layout | None, str]:
@@ -98,3 +115,56 @@ def region(layout: kdb.Layout, top: kdb.Cell, layer) -> kdb.Region:
     merged = kdb.Region(top.begin_shapes_rec(index))
     merged.merge()
     return merged
+
+
+# ------------------------------------------------------------------------------
+# connectivity
+# ------------------------------------------------------------------------------
+def connectivity(layout: kdb.Layout, top: kdb.Cell) -> tuple[kdb.LayoutToNetlist, dict[str, kdb.Region]]:
+    """Nets of the layout below top, with their layers by name.
+
+    Activ is cut at GatPoly, so source and drain are separate conductors, and
+    only an n-tap (Activ in NWell without pSD) joins its well. Cont joins Activ
+    and GatPoly to Metal1, and the vias join Metal1 up to Metal4.
+    """
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(layout.layer(*tuple(layer)), name) for name, layer in CONDUCTORS}
+
+    pieces = layers["activ"] - layers["gatpoly"]
+    layers["ntap"] = (pieces & layers["nwell"]) - layers["psd"]
+    layers["diff"] = pieces - layers["ntap"]
+    extractor.register(layers["ntap"], "ntap")
+    extractor.register(layers["diff"], "diff")
+
+    for name in ("nwell", "ntap", "diff", "gatpoly") + STACK:
+        extractor.connect(layers[name])
+    extractor.connect(layers["nwell"], layers["ntap"])
+    for name in ("ntap", "diff", "gatpoly"):
+        extractor.connect(layers[name], layers["cont"])
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+    return extractor, layers
+
+
+def net_labels(layout: kdb.Layout, top: kdb.Cell, extractor: kdb.LayoutToNetlist,
+               layers: dict[str, kdb.Region]) -> dict[int, set[str]]:
+    """Label strings by net cluster, from the texts on the metal pin and text layers.
+
+    ValueError names a label that sits on no shape of its metal.
+    """
+    names: dict[int, set[str]] = {}
+    for metal, layer in LABELS:
+        index = layout.find_layer(*tuple(layer))
+        if index is None:
+            continue
+        for shape in top.begin_shapes_rec(index).each():
+            if not shape.shape().is_text():
+                continue
+            point = shape.trans() * shape.shape().text.trans.disp
+            net = extractor.probe_net(layers[metal], point)
+            if net is None:
+                raise ValueError(f"label {shape.shape().text.string} at ({point.x * layout.dbu:g}, "
+                                 f"{point.y * layout.dbu:g}) um sits on no {metal}")
+            names.setdefault(net.cluster_id, set()).add(shape.shape().text.string)
+    return names
