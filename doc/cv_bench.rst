@@ -360,3 +360,30 @@ moscap_parallel ff_cold 3.94   -3.19  1.76   -2.07  -2.93  -2.61
 The extracted parts lie within 1.7 % of their schematic values and are smaller, because Magic's plate-to-plate wiring is linear and stands in for part of the device's own capacitance. The exception is the series unit's small odd part, which rises from 0.011 % to 0.031 % at tt, because node A's wiring capacitance to VSS (0.90 fF in the extracted netlist) makes the two capacitors swing unequally. Metered on the driven plates, the even parts had shrunk by 2 to 4 % of their value with Magic's netlist and by 8 to 24 % with the junction added (-3.69 % against -4.28 % for moscap at tt), because a linear capacitance to VSS entered the figure. Node A freezes at -1.07 mV at tt (-1.13 mV at ss_hot, -1.00 mV at ff_cold), less far below VSS than in the schematic because the same charge meets more capacitance.
 
 Over the 40 mismatch samples at tt, the sigma of the parts at VCM 0.6 V is 0.054 % (odd) and 0.033 % (even) for moscap, 0.017 % and 0.006 % for moscap_series, and 0.038 % and 0.019 % for moscap_parallel, from the stretch rows ``*_odd060_sigma`` and ``*_even060_sigma``.
+
+9 Charge linearity
+==================
+
+The C(V) benches give the slope of the charge at three points. The charge-linearity bench (``benches/charge_linearity.sp``) gives the charge itself, which is what a switched-capacitor stage transfers. It holds three moscap_series units with Y at VCM 0.55, 0.60 and 0.75 V, resets node A through RST, and then steps X from VCM to -0.15, -0.075, +0.075 and +0.15 V about it, 50 ns a level. The charge pushed into Y is metered as in cv_series, and the slope of gate tunnelling in the hold at VCM is removed from every reading.
+
+The post script ``python3 -m sauce.measure.charge`` fits Q(v) = a1 v + a2 v^2 + a3 v^3 + a4 v^4 exactly through the four levels and Q(0) = 0, and prints the small-signal capacitance a1 (``qNNN_ff``) and the second and third harmonics of the charge for a sine of 0.15 V amplitude on X (``hd2NNN_db`` and ``hd3NNN_db``, in dBc). A fully differential stage cancels the second harmonic, so the third is the unit's figure. The rows ``series_hd3_055``, ``series_hd3_060``, ``series_hd3_075``, ``series_hd3_060_sigma`` and ``series_hd2_060`` record them as goals with no limit, because the stage's S/THD is judged by row 1 of the weight stage at full-scale code, where input and feedback units cancel.
+
+The table gives the third harmonic of the series unit from ``signoff sim signoff/primitives.toml charge_linearity --corner C`` on the project extraction (pcell bodies), with ``--schematic`` for the schematic.
+
+=============== ======= ======= ======= ======= ======= ======= =======
+Netlist         Corner  q 0.60  hd3     hd3     hd3     hd2
+                        (fF)    0.55 V  0.60 V  0.75 V  0.60 V
+=============== ======= ======= ======= ======= ======= ======= =======
+extracted       tt      51.91   -56.13  -61.29  -72.99  -81.82
+extracted       ss_hot  48.92   -54.25  -59.25  -70.71  -77.56
+extracted       ff_cold 55.35   -59.54  -64.69  -76.47  -114.56
+schematic       tt      51.92   -56.03  -61.19  -72.89  -88.81
+schematic       ss_hot  48.88   -54.13  -59.14  -70.61  -82.85
+schematic       ff_cold 55.42   -59.47  -64.62  -76.39  -91.40
+=============== ======= ======= ======= ======= ======= ======= =======
+
+The even part of C(V) predicts the same harmonic. With C(v) = dQ/dv the even part at v is 3 a3 v^2 / a1, and the third harmonic of a sine of amplitude v is a3 v^2 / 4 a1, one twelfth of it. The schematic even part at tt and VCM 0.6 V, -1.07 % (section 3), gives -61.0 dB against the bench's -61.19 dB. ``pytest tests/test_charge_linearity.py`` runs both benches on the schematic at tt and holds the two within 1 dB at every VCM.
+
+Over 40 mismatch samples at tt, hd3 at VCM 0.6 V runs from -61.41 to -61.17 dB with a sigma of 0.054 dB (``series_hd3_060_sigma``). The second harmonic depends on how equal the two halves are, so it varies far more (-98.0 to -74.1 dB at VCM 0.6 V) and reads higher after extraction, where the wiring of X and Y differs.
+
+At full-scale code the input units swing 0.16 V and the feedback units 0.15 V, so their third harmonics cancel to about (0.16^2 - 0.15^2) / 0.15^2 = 0.14 of one unit's, 17 dB below it. The unit's -61.2 dB then gives about -78 dB for the stage, in line with the 77.5 dB estimate of the architecture (section 3).
