@@ -73,7 +73,7 @@ LOG defaults to ``$SIGNOFF_DIR/run.log``, as ``signoff`` starts its post scripts
 1.4 Tests
 ---------
 
-The cases below are run by ``pytest -q tests/test_fft.py`` (78 passed in 0.78 s). The synthetic records are 0.3 V sines, and the hand value is the level placed in the record.
+The cases below are run by ``pytest -q tests/test_fft.py`` (78 passed, in about one second). The synthetic records are 0.3 V sines, and the hand value is the level placed in the record.
 
 .. list-table:: Test cases of the coherent FFT
    :header-rows: 1
