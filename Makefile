@@ -14,7 +14,7 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean
+.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test study-unit-size clean
 
 # ------------------------------------------------------------------------------
 # build
@@ -70,6 +70,12 @@ test: all
 	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory signoff
+
+# ------------------------------------------------------------------------------
+# studies
+# ------------------------------------------------------------------------------
+study-unit-size: venv
+	$(PY) -m sauce.design.unit_size
 
 clean:
 	rm -rf build spec

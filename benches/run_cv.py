@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from sauce.measure import cv  # noqa: E402
 from sauce.measure.figures import BenchError  # noqa: E402
 from sauce.measure.ngspice import (  # noqa: E402,F401
-    LIMITS, assemble, cells_of, load_corners, model_lines, run_deck, summary)
+    LIMITS, MODELS, assemble, cells_of, load_corners, model_lines, run_deck, summary)
 
 OUT = ROOT / "build" / "cv"
 
