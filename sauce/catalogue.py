@@ -67,6 +67,8 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("cap_array_124", "cap_array", {"capacitors": BINARY_124}),
     Entry("cap_array_stage", "cap_array", {"capacitors": WEIGHT_STAGE}),
     Entry("cap_array_124_6u", "cap_array", {"capacitors": BINARY_124, "w": 6.0, "l": 6.0}),
+    Entry("moscap_series_4u", "moscap_series", {"w": 4.0, "l": 4.0}),
+    Entry("cap_array_stage_4u", "cap_array", {"capacitors": WEIGHT_STAGE, "w": 4.0, "l": 4.0}),
 )
 
 
