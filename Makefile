@@ -14,7 +14,7 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean
+.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean study-ktc
 
 # ------------------------------------------------------------------------------
 # build
@@ -73,3 +73,10 @@ test: all
 
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# studies outside CI
+# ------------------------------------------------------------------------------
+# kT/C rule: 2300 cycles per form (spread 2.95 %), source check and .noise, about 8 minutes on 2 cores
+study-ktc: venv
+	$(PY) benches/run_ktc.py --cycles 2300 -j $(JOBS)

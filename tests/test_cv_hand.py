@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from sauce.measure.ngspice import MODELS
+
 ROOT = Path(__file__).resolve().parent.parent
 EPS_OX = 3.9 * 8.854e-12
 GATE_AREA = 3e-6 * 3e-6
@@ -25,7 +27,6 @@ BAND = (0.5, 1.05)
 _spec = importlib.util.spec_from_file_location("run_cv", ROOT / "benches" / "run_cv.py")
 run_cv = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(run_cv)
-MODELS = run_cv.MODELS
 
 
 # ==============================================================================

@@ -26,6 +26,13 @@ charge transferred after the summing node was released. In the stage node A
 opens on P1E before P1 releases the summing node, so the term is counted only
 when ``node_a_first`` is False (node A opening after the summing node, or a
 stage that samples its input).
+
+A cycle holds two events, the release of the summing node and the end of
+phase 2, so its transferred charge carries twice the figure of one event.
+Where node A is still held at the release, the charge on Y at that instant
+carries the plate term and node A's term together, because the plate term is
+what is left with A's charge known and node A's term is the spread of that
+charge. Both events then count ``series(node_a_first=False)``.
 """
 
 from __future__ import annotations
@@ -76,6 +83,12 @@ def _cap(name: str, value, zero_ok: bool = False) -> float:
     return 1e-15 * _value(f"{name} (fF)", value, *CAP_RANGE_FF, zero_ok=zero_ok)
 
 
+def _flag(name: str, value) -> bool:
+    if not isinstance(value, bool):
+        raise ValueError(f"{name} {value!r} is not True or False")
+    return value
+
+
 def kt(temp_c: float = 27.0) -> float:
     """kT in J at temp_c."""
     return BOLTZMANN * (KELVIN + _value("temperature (C)", temp_c, *TEMP_RANGE_C))
@@ -112,6 +125,7 @@ def series_node_a(c1_ff: float, c2_ff: float, ca_ff: float = 0.0, temp_c: float 
 def series(c1_ff: float, c2_ff: float, ca_ff: float = 0.0, cj_ff: float = 0.0,
            node_a_first: bool = True, temp_c: float = 27.0) -> Noise:
     """One plate event of the series unit, plus node A's term where it reaches Y."""
+    node_a_first = _flag("node_a_first", node_a_first)
     plate = series_plate(c1_ff, c2_ff, ca_ff, cj_ff, temp_c)
     if node_a_first:
         return plate
@@ -135,6 +149,7 @@ def series_to_parallel_area(node_a_first: bool = True) -> float:
     Both forms are built from equal devices. The series unit of two devices
     of C transfers C/2, the pair of two devices of C transfers 2C.
     """
+    node_a_first = _flag("node_a_first", node_a_first)
     device_ff = 100.0
     series_noise = series(device_ff, device_ff, node_a_first=node_a_first).input_v2
     parallel_noise = parallel(device_ff, device_ff).input_v2
