@@ -77,6 +77,6 @@ clean:
 # ------------------------------------------------------------------------------
 # studies outside CI
 # ------------------------------------------------------------------------------
-# kT/C rule: 2300 cycles per form (spread 2.95 %), source check and .noise, about 8 minutes on 2 cores
+# kT/C rule: 2300 cycles per form (spread 2.95 %), source check and .noise, about 10 minutes on 2 cores
 study-ktc: venv
 	$(PY) benches/run_ktc.py --cycles 2300 -j $(JOBS)

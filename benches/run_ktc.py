@@ -28,6 +28,7 @@ CORNER = "tt"
 VCM = 0.6
 INPUT_V = VCM + 0.15
 NODE_A_FF = 2.0          # node A's switch junction and wiring
+WELL_FF = 14.1           # X's well junction at 0.6 V in the project extraction
 METER_FF = 1.0           # v(q) in V is the charge in fC
 
 # ==============================================================================
@@ -65,12 +66,14 @@ class Bench:
     plate_ohm: float
     node_a_ohm: float
     seed: int
+    junction_ff: float = 0.0
 
 
 BENCHES = {
-    "series":      Bench("series",      "series",   True,  10e3, 5e3, 1),
-    "series_late": Bench("series_late", "series",   False, 10e3, 5e3, 2),
-    "single":      Bench("single",      "single",   True,  5e3,  0.0, 3),
+    "series":      Bench("series",      "series",   True,  10e3,  5e3, 1),
+    "series_late": Bench("series_late", "series",   False, 10e3,  5e3, 2),
+    "series_cj":   Bench("series_cj",   "series",   True,  10e3,  5e3, 5, WELL_FF),
+    "single":      Bench("single",      "single",   True,  5e3,   0.0, 3),
     "parallel":    Bench("parallel",    "parallel", True,  2.5e3, 0.0, 4),
 }
 
@@ -118,7 +121,7 @@ def intervals(bench: Bench, c_ff: float) -> list[tuple[str, float, list[float]]]
         raise BenchError(f"unknown form {bench.form!r}")
 
     # nodes X and A, Y held
-    cap = [[c, -c], [-c, 2 * c + ca]]
+    cap = [[c + 1e-15 * bench.junction_ff, -c], [-c, 2 * c + ca]]
     node_a_s = 1.0 / bench.node_a_ohm
     both = time_constants(cap, [plate_s, node_a_s])
     plate = time_constants(cap, [plate_s, 0.0])
@@ -219,6 +222,8 @@ def transient_deck(bench: Bench, c_ff: float, cycles: int, temp_c: float, source
              "* capacitors, Y held at VCM by the virtual ground"]
     if bench.form == "series":
         lines += [f"C1 x a {c_ff:.6g}f", f"C2 a y {c_ff:.6g}f", f"Ca a 0 {NODE_A_FF:g}f"]
+        if bench.junction_ff:
+            lines += [f"Cj x 0 {bench.junction_ff:g}f"]
     elif bench.form == "single":
         lines += [f"C1 x y {c_ff:.6g}f"]
     else:
@@ -377,7 +382,8 @@ class Result:
 def predicted_c2(bench: Bench, c_ff: float, temp_c: float) -> float:
     """Two events per cycle, one at P1 and one at the end of phase 2."""
     if bench.form == "series":
-        event = ktc.series(c_ff, c_ff, NODE_A_FF, node_a_first=bench.node_a_first, temp_c=temp_c)
+        event = ktc.series(c_ff, c_ff, NODE_A_FF, bench.junction_ff, node_a_first=bench.node_a_first,
+                           temp_c=temp_c)
     elif bench.form == "single":
         event = ktc.single(c_ff, temp_c=temp_c)
     elif bench.form == "parallel":

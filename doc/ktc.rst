@@ -112,7 +112,9 @@ Each form is clocked through a cycle of the stage in ngspice, with linear
 capacitors at the moscap's small-signal value and ideal switches. The runner
 ``benches/run_ktc.py`` takes C1 and C2 from c060_ff of ``benches/cv_moscap.sp``
 at tt (104.03 fF) and writes one deck per form. CA is 2 fF, for node A's
-switch junction and wiring. CJ is 0. Y is held at VCM by an ideal source, and
+switch junction and wiring. CJ is 0 except in series_cj, where X carries
+14.1 fF to ground, the junction of its well at 0.6 V in the project extraction
+(*sauce project extraction*, section 4). Y is held at VCM by an ideal source, and
 the current of that source is integrated by a current-controlled source into
 1 fF, as in cv_series, so the meter reads the charge on Y in fC.
 
@@ -138,6 +140,10 @@ constants. The runner checks both before it runs.
      - 10 kohm
      - 5 kohm
      - 0.310 and 1.781 ns with both switches on, 0.525 ns with node A floating, 0.530 ns with X floating
+   * - series_cj
+     - 10 kohm
+     - 5 kohm
+     - 0.377 and 1.854 ns with both switches on, 0.666 ns with node A floating
    * - single
      - 5 kohm
      - none
@@ -185,8 +191,10 @@ the level node A would settle to with X and Y at VCM, and compared with
 kT / (C1 + C2 + CA).
 
 The benches are series (node A first, as in the stage), series_late (node A's
-switch opens 7 ns after P1), single and parallel (two capacitors from X, one
-to a plate held at VCM and one to a plate held at vdd, both metered). For
+switch opens 7 ns after P1), series_cj (as series, with X's well junction),
+single and parallel (two capacitors from X, one to a plate held at VCM and one
+to a plate held at vdd, both metered). Each has its own fixed seed, and a
+second run of series gave the same figures to every printed digit. For
 series_late the closed form predicts two events of
 ``series(node_a_first=False)``, plate term and node A's term each time, because
 node A is still held at the release.
@@ -217,6 +225,11 @@ study-ktc``), 2300 cycles per form at tt.
      - 28.98 aC
      - 0.9928
      - 2.95 %
+   * - series_cj
+     - 18.17 aC
+     - 18.28 aC
+     - 1.0118
+     - 2.95 %
    * - single
      - 29.36 aC
      - 29.18 aC
@@ -228,7 +241,10 @@ study-ktc``), 2300 cycles per form at tt.
      - 0.9663
      - 2.95 %
 
-Every form lies within 1.2 spreads of its closed form. Referred to the input,
+Every bench lies within 1.2 spreads of its closed form. X's well junction
+lowered the series unit's variance to 0.79 of that without it, as CX / (CX +
+CJ) predicts, so the junction lowers the plate's noise and leaves the
+transferred capacitance alone. Referred to the input,
 the runs give the series unit 4.13 times the noise power of the parallel pair,
 against 3.96 from the closed forms, with a spread of 4.2 % for a ratio of two
 such estimates. Opening node A after the release raised the series unit's
@@ -238,7 +254,10 @@ first.
 
 Node A's frozen level in the series bench read 139.44 uV rms against
 kT / (C1 + C2 + CA) = 140.45 uV, a variance ratio of 0.9856 with the same
-spread of 2.95 %.
+spread of 2.95 %. In series_cj it read 140.79 uV, a ratio of 1.0048. The
+series and series_cj figures are from ``python benches/run_ktc.py series
+series_cj --no-noise --blocks 0``, the others from ``python
+benches/run_ktc.py``, which printed the same series figures.
 
 5 Noise sources of ngspice
 ==========================
@@ -360,7 +379,7 @@ The runner works in build/ktc, one folder per run with the kit's .spiceinit.
                              [--blocks N] [-j JOBS] [--no-noise]
    make study-ktc
 
-``make study-ktc`` runs the four benches at 2300 cycles on two cores, the
+``make study-ktc`` runs the five benches at 2300 cycles on two cores, the
 source check and the ``.noise`` deck. It is not part of CI. CI runs
 ``tests/test_ktc.py`` and ``tests/test_ktc_bench.py``. The slow tests of the
 latter run the series bench for 250 cycles (spread 9.0 %, accepted within
@@ -369,7 +388,8 @@ latter run the series bench for 250 cycles (spread 9.0 %, accepted within
 transfer CS times 0.15 V within 0.1 % on average. The trnoise repeat test is a
 listed miss (section 5).
 
-The long run took 243.5, 243.1, 206.8 and 218.8 CPU seconds of ngspice for
-series, series_late, single and parallel, 32.1 s for the source check and
-under 1 s for ``.noise``, about 8 minutes on two cores in all. The short
-series bench of the CI test took 24.8 s in ``pytest --durations``.
+The long run took 243.5, 243.1, 251.5, 206.8 and 218.8 CPU seconds of ngspice
+for series, series_late, series_cj, single and parallel, 32.1 s for the source
+check and under 1 s for ``.noise``, about 10 minutes on two cores in all. The short
+series bench of the CI test took 24.8 and 27.7 s in two runs of ``pytest
+--durations``.

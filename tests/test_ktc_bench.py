@@ -192,6 +192,7 @@ def test_deck_of_every_bench(name):
     assert f"tran 2.100000e-08 {251 * 42e-9:.6e} 0 8e-12" in lines
     meters = 2 if bench.form == "parallel" else 1
     assert sum(line.startswith("Fq") for line in lines) == meters
+    assert ("Cj x 0 14.1f" in lines) == (name == "series_cj")
 
 
 def test_seeds_differ_between_benches():
@@ -391,6 +392,9 @@ def test_predictions_are_two_events():
     benches = run_ktc.BENCHES
     assert run_ktc.predicted_c2(benches["series"], C_FF, 27.0) == pytest.approx(2 * plate)
     assert run_ktc.predicted_c2(benches["series_late"], C_FF, 27.0) == pytest.approx(2 * (plate + node_a))
+    # X's well junction lowers the plate's noise by CX / (CX + CJ)
+    cx = C_FF * (C_FF + run_ktc.NODE_A_FF) / (2 * C_FF + run_ktc.NODE_A_FF)
+    assert run_ktc.predicted_c2(benches["series_cj"], C_FF, 27.0) == pytest.approx(2 * plate * cx / (cx + 14.1))
     assert run_ktc.predicted_c2(benches["single"], C_FF, 27.0) == pytest.approx(2 * KT_27 * C_FF * 1e-15)
     assert run_ktc.predicted_c2(benches["parallel"], C_FF, 27.0) == pytest.approx(4 * KT_27 * C_FF * 1e-15)
 
