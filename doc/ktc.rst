@@ -389,7 +389,7 @@ transfer CS times 0.15 V within 0.1 % on average. The trnoise repeat test is a
 listed miss (section 5).
 
 The long run took 243.5, 243.1, 251.5, 206.8 and 218.8 CPU seconds of ngspice
-for series, series_late, series_cj, single and parallel, 32.1 s for the source
-check and under 1 s for ``.noise``, about 10 minutes on two cores in all. The short
-series bench of the CI test took 24.8 and 27.7 s in two runs of ``pytest
---durations``.
+for series, series_late, series_cj, single and parallel, 32.1 s for the
+source check and under 1 s for ``.noise``, about 10 minutes on two cores in
+all. The short series bench of the CI test took 24.8 and 27.7 s in two runs
+of ``pytest --durations``.
