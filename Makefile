@@ -14,7 +14,8 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test study-unit-size clean
+.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean \
+        study-ktc study-unit-size
 
 # ------------------------------------------------------------------------------
 # build
@@ -71,11 +72,16 @@ test: all
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory signoff
 
-# ------------------------------------------------------------------------------
-# studies
-# ------------------------------------------------------------------------------
-study-unit-size: venv
-	$(PY) -m sauce.design.unit_size
-
 clean:
 	rm -rf build spec
+
+# ------------------------------------------------------------------------------
+# studies outside CI
+# ------------------------------------------------------------------------------
+# kT/C rule: 2300 cycles per form (spread 2.95 %), source check and .noise, about 10 minutes on 2 cores
+study-ktc: venv
+	$(PY) benches/run_ktc.py --cycles 2300 -j $(JOBS)
+
+# density per unit and the unit-size trade-off, W = L = 2 to 8 um, about a minute
+study-unit-size: venv
+	$(PY) -m sauce.design.unit_size
