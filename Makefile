@@ -82,6 +82,6 @@ clean:
 study-ktc: venv
 	$(PY) benches/run_ktc.py --cycles 2300 -j $(JOBS)
 
-# density per unit and the unit-size trade-off, W = L = 2 to 8 um, about a minute
+# density per unit and the unit-size trade-off, W = L = 2 to 8 um, under a minute
 study-unit-size: venv
 	$(PY) -m sauce.design.unit_size
