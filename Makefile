@@ -14,7 +14,7 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean
+.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean study-compensation
 
 # ------------------------------------------------------------------------------
 # build
@@ -70,6 +70,13 @@ test: all
 	$(MAKE) --no-print-directory check-centroid
 	$(MAKE) --no-print-directory kit-lvs
 	$(MAKE) --no-print-directory signoff
+
+# ------------------------------------------------------------------------------
+# studies, outside CI
+# ------------------------------------------------------------------------------
+# about 135 ngspice runs, 4 at a time, some 15 minutes on 4 cores
+study-compensation: venv
+	$(PY) benches/run_stage_ideal.py -j 4 --report doc/compensation_results.txt
 
 clean:
 	rm -rf build spec

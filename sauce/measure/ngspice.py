@@ -113,7 +113,9 @@ def run_deck(
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    # ngspice built with OpenMP runs 2 threads unless num_threads is set, whatever OMP_NUM_THREADS says
+    spiceinit = (KIT / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]), OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
