@@ -96,10 +96,17 @@ def _one(job: tuple[Stage, str]):
 
 
 def run_all(groups, workers: int):
+    """Every run of the plan; a run that fails is listed, never skipped."""
     jobs = list(dict.fromkeys(job for group in groups.values() for job in group))
+    records, failures = {}, []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        records = dict(zip(jobs, pool.map(_one, jobs)))
-    return records
+        futures = {job: pool.submit(_one, job) for job in jobs}
+        for job, future in futures.items():
+            try:
+                records[job] = future.result()
+            except (BenchError, ValueError) as error:
+                failures.append(f"{job[0].name} {job[1]}: {error}")
+    return records, failures
 
 
 # ==============================================================================
@@ -248,8 +255,10 @@ def main(argv=None) -> int:
             if missing:
                 raise BenchError(f"records file {args.records} lacks {missing[0][0].name} {missing[0][1]}")
         else:
-            records = run_all(groups, args.jobs)
+            records, failures = run_all(groups, args.jobs)
             save_records(records, args.records)
+            if failures:
+                raise BenchError(f"{len(failures)} runs failed:\n  " + "\n  ".join(failures))
         text = report(groups, records, sign, cv)
     except (BenchError, ValueError) as error:
         print(f"run_stage_ideal: {error}", file=sys.stderr)

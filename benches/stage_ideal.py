@@ -123,6 +123,15 @@ def input_hz() -> float:
 # ==============================================================================
 # netlist
 # ==============================================================================
+def switch(name: str, first: str, second: str, phase: str) -> str:
+    # A conductance that follows its phase's 1 ns edge. The abrupt S element
+    # stopped the time step at some phase-1 edges (timestep too small on the
+    # op-amp's output).
+    on, off = 1 / SWITCH_ON_OHM, 1 / SWITCH_OFF_OHM
+    return (f"B{name} {first} {second} i = v({first},{second}) * "
+            f"({off:g} + {on:g} * max(0, min(1, v({phase}))))")
+
+
 def _capacitor(name: str, well: str, gate: str, stage: Stage, width_um: float = UNIT_W_UM) -> str:
     if stage.linear:
         return f"C{name} {well} {gate} {LINEAR_FF * width_um / UNIT_W_UM:g}f"
@@ -137,7 +146,7 @@ def _unit(name: str, outer: str, summing: str, stage: Stage, outer_w_um: float =
         return [
             _capacitor(f"{name}x", outer, f"a_{name}", stage, outer_w_um),
             _capacitor(f"{name}y", summing, f"a_{name}", stage),
-            f"S{name} a_{name} {reset} p1e 0 swideal",
+            switch(name, f"a_{name}", reset, "p1e"),
         ]
     if stage.form == "single":
         return [
@@ -174,15 +183,15 @@ def deck(stage: Stage) -> str:
               f"Vp1e p1e 0 pulse(1 0 {P1E_FALL}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS - P1E_FALL - 2 * EDGE_NS}n {period})",
               f"Vp1 p1 0 pulse(1 0 {P1_FALL}n {EDGE_NS}n {EDGE_NS}n {PERIOD_NS - P1_FALL - 2 * EDGE_NS}n {period})",
               f"Vp2 p2 0 pulse(0 1 {P2_RISE}n {EDGE_NS}n {EDGE_NS}n {P2_FALL - P2_RISE - EDGE_NS}n {period})",
-              f".model swideal sw vt=0.5 vh=0 ron={SWITCH_ON_OHM} roff={SWITCH_OFF_OHM:g}", ""]
+              ""]
 
     lines += opamp()
 
     for half, source in (("p", "inp"), ("n", "inn")):
         lines += [f"* {half.upper()} half: input plate, phase-1 short, units",
-                  f"S2{half} {source} x{half} p2 0 swideal",
-                  f"Sc{half} vcm x{half} p1 0 swideal",
-                  f"S1{half} out{half} sum{half} p1 0 swideal"]
+                  switch(f"2{half}", source, f"x{half}", "p2"),
+                  switch(f"c{half}", "vcm", f"x{half}", "p1"),
+                  switch(f"1{half}", f"out{half}", f"sum{half}", "p1")]
         for index in range(stage.code):
             lines += _unit(f"i{half}{index:02d}", f"x{half}", f"sum{half}", stage)
         halved = stage.fault == "series_cancellation" and half == "p"
@@ -274,9 +283,10 @@ def read_record(figures: dict[str, float], stage: Stage, corner: str, cpu_s: flo
 
     # least-squares gain against the sampled input: sign and size of w
     gain = float(np.dot(output, drive) / np.dot(drive, drive))
-    value = float(sthd(output, CYCLES).sthd_db)
-    if not math.isfinite(value):
-        raise BenchError(f"S/THD is not finite: {value!r}")
+    try:
+        value = float(sthd(output, CYCLES).sthd_db)
+    except ValueError as error:
+        raise BenchError(f"no S/THD from the record: {error}") from None
     return Record(stage, corner, value, gain, float(output.max() - output.min()),
                   float(np.max(np.abs(common - stage.vcm))), cpu_s)
 

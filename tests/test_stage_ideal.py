@@ -95,9 +95,9 @@ def test_series_deck_draws_the_selected_units_and_16_feedback_units(code):
     assert len(devices) == 2 * 2 * (code + 16)
     assert all(words[5:] == ["sg13_lv_pmos", "w=3u", "l=3u", "ng=1"] for words in devices)
     assert all(words[1] == words[3] == words[4] for words in devices)
-    resets = [line.split() for line in text.splitlines() if line.startswith("Si") or line.startswith("Sf")]
+    resets = [line for line in text.splitlines() if line.startswith(("Bi", "Bf"))]
     assert len(resets) == 2 * (code + 16)
-    assert all(words[2] == "0" and words[3] == "p1e" for words in resets)
+    assert all(line.split()[2] == "0" and line.endswith("v(p1e))))") for line in resets)
     assert " m=" not in text
     assert text.splitlines()[0].startswith("stage_ideal:")
 
@@ -122,8 +122,9 @@ def test_series_cancellation_halves_the_output_side_of_p_feedback_only():
 
 def test_bias_lost_moves_every_reset_source_to_vcm():
     text = stage_ideal.deck(Stage(fault="bias_lost"))
-    resets = [line.split() for line in text.splitlines() if line.startswith(("Si", "Sf"))]
-    assert resets and all(words[2] == "vcm" for words in resets)
+    resets = [line.split() for line in text.splitlines() if line.startswith(("Bi", "Bf"))]
+    assert len(resets) == 2 * (15 + 16)
+    assert all(words[2] == "vcm" for words in resets)
 
 
 def test_linear_deck_keeps_the_topology_without_devices():
@@ -168,6 +169,12 @@ def test_record_with_a_sample_missing_fails():
 
 def test_record_without_input_fails():
     figures = _figures([0.1] * 20, [0.0] * 20, [0.6] * 20)
+    with pytest.raises(BenchError):
+        stage_ideal.read_record(figures, Stage(), "tt")
+
+
+def test_record_with_a_stuck_output_fails():
+    figures = _figures([0.1] * 20, list(_tone()[f"in{index:02d}"] for index in range(20)), [0.6] * 20)
     with pytest.raises(BenchError):
         stage_ideal.read_record(figures, Stage(), "tt")
 
