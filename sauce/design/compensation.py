@@ -139,3 +139,72 @@ def parallel_capacitance(curve: Curve, vcm: float, vdd: float, signal: float) ->
 def parallel_parts(curve: Curve, vcm: float, vdd: float, signal: float = SIGNAL_V) -> tuple[float, float]:
     """Odd and even part of the parallel pair, in percent."""
     return parts(*(parallel_capacitance(curve, vcm, vdd, level) for level in (-signal, 0.0, signal)))
+
+
+# ==============================================================================
+# stage
+# ==============================================================================
+STAGE_FORMS = ("series", "single", "parallel")
+
+
+def _solve_falling(function, low: float, high: float, what: str) -> float:
+    """Root of a function that falls from low to high, by bisection."""
+    if function(low) < 0 or function(high) > 0:
+        raise ValueError(f"{what} leaves the swept C(V)")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def summing_charge(curve: Curve, form: str, vcm: float, signal: float, outer_scale: float = 1.0,
+                   reset_v: float = 0.0) -> float:
+    """Charge in fC that one unit gives the summing node, held at VCM, when its outer plate moves by signal.
+
+    series: node A frozen at reset_v, charge of the summing-side well; outer_scale
+    scales the outer device (W halved is 0.5). single: well on the outer plate,
+    gate held VCM below the summing node. parallel: that device plus one with its
+    gate on the outer plate and its well held VCM above the summing node.
+    """
+    if form not in STAGE_FORMS:
+        raise ValueError(f"form {form!r} is not one of {', '.join(STAGE_FORMS)}")
+    if not (math.isfinite(outer_scale) and outer_scale > 0):
+        raise ValueError(f"outer scale {outer_scale!r} must be finite and above 0")
+    if form == "single":
+        return -(curve.charge(vcm + signal) - curve.charge(vcm))
+    if form == "parallel":
+        return -(curve.charge(vcm + signal) - curve.charge(vcm)) + (curve.charge(vcm - signal) - curve.charge(vcm))
+
+    x, y = vcm + signal, vcm
+    held = (outer_scale + 1) * curve.charge(vcm - reset_v)
+    low_v, high_v = curve.span
+    a = _solve_falling(lambda a: outer_scale * curve.charge(x - a) + curve.charge(y - a) - held,
+                       max(x, y) - high_v + 1e-12, min(x, y) - low_v - 1e-12,
+                       f"node A at VCM {vcm:g} V and signal {signal:+g} V")
+    return curve.charge(y - a) - curve.charge(y - reset_v)
+
+
+def stage_output(curve: Curve, form: str, code: int, vcm: float, signal: float, feedback_units: int = 16,
+                 feedback_scale: float = 1.0, reset_v: float = 0.0, span: float = 0.4) -> float:
+    """Output step of one half around an ideal virtual ground, from charge balance."""
+    target = -code * summing_charge(curve, form, vcm, signal, reset_v=reset_v)
+
+    # a unit's summing charge falls as its outer plate rises
+    def excess(out: float) -> float:
+        return feedback_units * summing_charge(curve, form, vcm, out, feedback_scale, reset_v) - target
+
+    return _solve_falling(excess, -span, span, f"the output for signal {signal:+g} V")
+
+
+def predicted_record(curve: Curve, form: str, code: int, vcm: float, vpp: float, samples: int = 20,
+                     cycles: int = 3, p_scale: float = 1.0, reset_v: float = 0.0) -> np.ndarray:
+    """Differential output at every sample of a coherent record, P half with its own feedback scale."""
+    phases = 2 * math.pi * cycles * np.arange(samples) / samples
+    amplitude = vpp / 4
+    return np.array([
+        stage_output(curve, form, code, vcm, amplitude * math.sin(phase), feedback_scale=p_scale, reset_v=reset_v)
+        - stage_output(curve, form, code, vcm, -amplitude * math.sin(phase), reset_v=reset_v)
+        for phase in phases])
