@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from sauce.design.compensation import Curve, predicted_record, stage_output, summing_charge
+from sauce.design.compensation import (Curve, differential_output, predicted_record, stage_output,
+                                       summing_charge)
 
 GRID = np.round(np.arange(-0.4, 1.4001, 0.005), 6)
 
@@ -59,6 +60,24 @@ def test_record_of_constant_capacitors_is_the_scaled_input():
 def test_reset_to_vcm_leaves_a_constant_stage_alone():
     output = stage_output(constant(), "series", 15, 0.6, 0.1, reset_v=0.6)
     assert output == pytest.approx(-0.1 * 15 / 16, rel=1e-9)
+
+
+def test_common_mode_leaves_a_curve_even_about_vcm_alone():
+    # C even in the signal: each half is odd, so the summing nodes stay at VCM
+    curve = Curve(GRID, 100.0 * (1 - 0.5 * (GRID - 0.6) ** 2))
+    held = differential_output(curve, "single", 15, 0.6, 0.15)
+    apart = differential_output(curve, "single", 15, 0.6, 0.15, common_mode=False)
+    assert held == pytest.approx(apart, abs=1e-12)
+
+
+def test_held_common_mode_makes_a_sloped_curve_linear():
+    # q(x) = x + k x^2 / 2 gives q(a) - q(b) = (a - b)(1 + k (a + b) / 2), so with
+    # OUTN = -OUTP the halves' difference reads code 2v + 16 (2 o) = 0 exactly
+    curve = linear(0.5)
+    held = differential_output(curve, "single", 15, 0.6, 0.15)
+    apart = differential_output(curve, "single", 15, 0.6, 0.15, common_mode=False)
+    assert held == pytest.approx(-0.28125, abs=1e-12)
+    assert abs(apart - held) > 1e-3
 
 
 # ==============================================================================

@@ -145,6 +145,7 @@ def parallel_parts(curve: Curve, vcm: float, vdd: float, signal: float = SIGNAL_
 # stage
 # ==============================================================================
 STAGE_FORMS = ("series", "single", "parallel")
+SECANT_STEPS = 30
 
 
 def _solve_falling(function, low: float, high: float, what: str) -> float:
@@ -199,12 +200,45 @@ def stage_output(curve: Curve, form: str, code: int, vcm: float, signal: float, 
     return _solve_falling(excess, -span, span, f"the output for signal {signal:+g} V")
 
 
+def differential_output(curve: Curve, form: str, code: int, vcm: float, signal: float, p_scale: float = 1.0,
+                        reset_v: float = 0.0, common_mode: bool = True) -> float:
+    """OUTP - OUTN for +signal on INP and -signal on INN.
+
+    With common_mode, the op-amp holds its output common mode at VCM and the
+    summing nodes move together by s, which solves 2 s + g_P(v - s) + g_N(-v - s) = 0
+    for each half's own transfer g. A unit's charge depends only on the voltage
+    between its plates, so each half keeps its transfer. Without it, every
+    summing node is held at VCM.
+    """
+    def half(level: float, scale: float) -> float:
+        return stage_output(curve, form, code, vcm, level, feedback_scale=scale, reset_v=reset_v)
+
+    if not common_mode:
+        return half(signal, p_scale) - half(-signal, 1.0)
+
+    def excess(shift: float) -> float:
+        return 2 * shift + half(signal - shift, p_scale) + half(-signal - shift, 1.0)
+
+    # secant from s = 0; the excess rises with slope near 2 (1 + code/16)
+    shift, previous = 0.0, 1e-4
+    value, previous_value = excess(shift), excess(previous)
+    for _ in range(SECANT_STEPS):
+        if abs(value) < 1e-13:
+            break
+        slope = (value - previous_value) / (shift - previous)
+        previous, previous_value = shift, value
+        shift -= value / slope
+        value = excess(shift)
+    else:
+        raise ValueError(f"the summing nodes' common mode did not settle for signal {signal:+g} V")
+    return half(signal - shift, p_scale) - half(-signal - shift, 1.0)
+
+
 def predicted_record(curve: Curve, form: str, code: int, vcm: float, vpp: float, samples: int = 20,
-                     cycles: int = 3, p_scale: float = 1.0, reset_v: float = 0.0) -> np.ndarray:
-    """Differential output at every sample of a coherent record, P half with its own feedback scale."""
+                     cycles: int = 3, p_scale: float = 1.0, reset_v: float = 0.0,
+                     common_mode: bool = True) -> np.ndarray:
+    """Differential output at every sample of a coherent record."""
     phases = 2 * math.pi * cycles * np.arange(samples) / samples
     amplitude = vpp / 4
-    return np.array([
-        stage_output(curve, form, code, vcm, amplitude * math.sin(phase), feedback_scale=p_scale, reset_v=reset_v)
-        - stage_output(curve, form, code, vcm, -amplitude * math.sin(phase), reset_v=reset_v)
-        for phase in phases])
+    return np.array([differential_output(curve, form, code, vcm, amplitude * math.sin(phase), p_scale, reset_v,
+                                         common_mode) for phase in phases])
