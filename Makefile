@@ -74,7 +74,7 @@ test: all
 # ------------------------------------------------------------------------------
 # studies, outside CI
 # ------------------------------------------------------------------------------
-# about 135 ngspice runs, 4 at a time, some 15 minutes on 4 cores
+# 129 stage runs and the C(V) benches, about 12 minutes on 4 cores
 study-compensation: venv
 	$(PY) benches/run_stage_ideal.py -j 4 --report doc/compensation_results.txt
 

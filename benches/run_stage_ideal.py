@@ -255,11 +255,11 @@ def report(groups, records, predicted, pseudo, sign: dict, cv: dict) -> str:
     lines.append("")
 
     lines += [_rule("-"), "C(V) predicted from the moscap sweep, C(v)/C(0) - 1 in %", _rule("-")]
-    header = f"{'corner':8s}{'form':9s}{'VCM':>5s}{'C(0) fF':>9s}" + "".join(f"{v:>7.2f}" for v in CURVE_SIGNALS)
+    header = f"{'corner':8s}{'form':9s}{'VCM':>5s}{'C(0) fF':>9s}" + "".join(f"{v:>8.2f}" for v in CURVE_SIGNALS)
     for corner in CORNERS:
         lines.append(header)
         for (form, vcm), (middle, values) in cv[corner]["table"].items():
-            lines.append(f"{corner:8s}{form:9s}{vcm:5.2f}{middle:9.2f}" + "".join(f"{value:7.3f}" for value in values))
+            lines.append(f"{corner:8s}{form:9s}{vcm:5.2f}{middle:9.2f}" + "".join(f"{value:8.3f}" for value in values))
         lines.append("")
     lines.append("Largest gap between prediction and bench at -0.15, 0 and +0.15 V, % of C")
     for corner in CORNERS:

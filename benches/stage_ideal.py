@@ -2,15 +2,10 @@
 # ==============================================================================
 # benches/stage_ideal.py           weight stage with ideal op-amp and switches
 # ==============================================================================
-"""Deck writer and record reader of the compensation study's stage.
-
-The deck is the fully differential weight stage with kit capacitors and ideal
-everything else. Only the selected bits' input units are drawn, because an
-unselected bit holds both plates at VCM and, around an ideal virtual ground,
-carries no charge. The feedback capacitor is 16 whole units (15.5 units plus
-trim 4, the half unit and the trim units drawn as whole units).
-
-    python benches/stage_ideal.py FORM CODE VCM [--vpp V] [--corner NAME] [--fault NAME] [--linear]
+"""Only the selected bits' input units are drawn. An unselected bit holds both
+plates at VCM and carries no charge around an ideal virtual ground. The half
+unit and the trim units of the feedback capacitor are drawn as whole units,
+16 in all (15.5 units plus trim 4).
 """
 
 from __future__ import annotations
