@@ -14,7 +14,7 @@ PY     := $(VENV)/bin/python
 TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
-.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean study-compensation
+.PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test study-unit-size study-compensation clean
 
 # ------------------------------------------------------------------------------
 # build
@@ -72,9 +72,12 @@ test: all
 	$(MAKE) --no-print-directory signoff
 
 # ------------------------------------------------------------------------------
-# studies, outside CI
+# studies
 # ------------------------------------------------------------------------------
-# 129 stage runs and the C(V) benches, about 12 minutes on 4 cores
+study-unit-size: venv
+	$(PY) -m sauce.design.unit_size
+
+# 129 stage runs and the C(V) benches, about 12 minutes on 4 cores, outside CI
 study-compensation: venv
 	$(PY) benches/run_stage_ideal.py -j 4 --report doc/compensation_results.txt
 
