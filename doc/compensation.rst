@@ -400,4 +400,4 @@ VCM is 0.6 V, fixed by the op-amp's headroom (*sauce architecture*, section 3), 
 11 What was not run
 ===================
 
-The study used an ideal op-amp and ideal switches and no parasitics. Node-A switch charge (which froze node A at -1.35 mV in cv_series), well junctions, node A's capacitance to VSS, the real op-amp's gain, bandwidth and output range, and mismatch are all absent. The half unit and the trim units were drawn as whole units, and unselected bits were left out. The corners ss_hot and ff_cold were run at VCM 0.6 V only, and the crossings were not run. The parallel form was simulated with both devices at VCM, not with the cell's bias at vdd, and no stage run used the cell moscap_parallel itself. Section 3's row with one capacitor halved in the feedback units of both halves was not repeated, because the planted fault halves the P half only.
+Every device was W = L = 3 um. While the study ran, *Density and unit size of the capacitors* chose W = L = 4 um for the unit, and no stage run was made at 4 um. The study used an ideal op-amp and ideal switches and no parasitics. Node-A switch charge (which froze node A at -1.35 mV in cv_series), well junctions, node A's capacitance to VSS, the real op-amp's gain, bandwidth and output range, and mismatch are all absent. The half unit and the trim units were drawn as whole units, and unselected bits were left out. The corners ss_hot and ff_cold were run at VCM 0.6 V only, and the crossings were not run. The parallel form was simulated with both devices at VCM, not with the cell's bias at vdd, and no stage run used the cell moscap_parallel itself. Section 3's row with one capacitor halved in the feedback units of both halves was not repeated, because the planted fault halves the P half only.
