@@ -28,7 +28,7 @@ The study records how linear each capacitor form makes the weight stage before t
      - one sg13_lv_pmos, well on the outer plate, gate held VCM below the summing node (the single biased capacitor of *sauce architecture*, section 3)
      - VCM, gate below well
 
-Every device is W = L = 3 um, with source, drain and bulk tied as the well plate, and every unit is its own instances. No merged device is used, because one merged 45 um device read 100 dB where repeated 3 um instances did not (*design review*, checked items). The outer plate of an input unit is the input-side plate, and that of a feedback unit is the op-amp output, so input and feedback units face the summing node alike. The parallel form's bias sources are ideal and equal to VCM, so both of its devices sit at VCM at every corner. The cell moscap_parallel holds its second device at vdd - VCM instead, which equals VCM only at tt and VCM 0.6 V.
+Every device is W = L = 3 um, with source, drain and bulk tied as the well plate, and every unit is its own instances. No merged device is used, because one merged 45 um device read 100 dB where repeated 3 um instances did not (*Design review of the sauce plan*, items found sound). The outer plate of an input unit is the input-side plate, and that of a feedback unit is the op-amp output, so input and feedback units face the summing node alike. The parallel form's bias sources are ideal and equal to VCM, so both of its devices sit at VCM at every corner. The cell moscap_parallel holds its second device at vdd - VCM instead, which equals VCM only at tt and VCM 0.6 V.
 
 2 Testbench
 ===========
