@@ -15,7 +15,7 @@ TOOLS  := klayout ngspice magic netgen openvaf signoff python3
 JOBS   ?= 2
 
 .PHONY: all tools venv views extract cells check-rings check-centroid kit-lvs signoff test clean \
-        study-ktc study-unit-size
+        study-ktc study-unit-size study-compensation
 
 # ------------------------------------------------------------------------------
 # build
@@ -85,3 +85,7 @@ study-ktc: venv
 # density per unit and the unit-size trade-off, W = L = 2 to 8 um, under a minute
 study-unit-size: venv
 	$(PY) -m sauce.design.unit_size
+
+# ideal stage: 129 runs and the C(V) benches, about 12 minutes with JOBS=4
+study-compensation: venv
+	$(PY) benches/run_stage_ideal.py -j $(JOBS) --report doc/compensation_results.txt
