@@ -86,6 +86,6 @@ study-ktc: venv
 study-unit-size: venv
 	$(PY) -m sauce.design.unit_size
 
-# ideal stage: 129 runs and the C(V) benches, about 12 minutes with JOBS=4
+# ideal stage: 155 runs and the C(V) benches, about 14 minutes with JOBS=4
 study-compensation: venv
 	$(PY) benches/run_stage_ideal.py -j $(JOBS) --report doc/compensation_results.txt

@@ -37,6 +37,7 @@ SWEEP_VPP = 0.6
 ROW_VPP = 0.64
 ESTIMATE_VCMS = (0.60, 0.70)
 ROW1_MIN_DB = 60.0
+CHOSEN_UM = 4.0
 
 CURVE_VCMS = (0.55, 0.60, 0.75)
 CURVE_SIGNALS = tuple(round(-0.3 + 0.05 * index, 2) for index in range(13))
@@ -58,6 +59,11 @@ def plan() -> dict[str, list[tuple[Stage, str]]]:
         "floor": [(Stage(form, code, 0.6, SWEEP_VPP, linear=True), "tt") for form in FORMS for code in (1, 15)],
         "tolerance": [(Stage("series", code, 0.6, SWEEP_VPP, reltol=1e-5), "tt") for code in (1, 15)]
         + [(Stage("series", code, 0.6, SWEEP_VPP, max_step_ns=2), "tt") for code in (1, 15)],
+        "unit": [(Stage("series", code, 0.6, SWEEP_VPP, unit_um=CHOSEN_UM), corner)
+                 for corner in CORNERS for code in SWEEP_CODES]
+        + [(Stage("series", 15, 0.6, ROW_VPP, fault, unit_um=CHOSEN_UM), corner)
+           for fault in (None, *stage_ideal.FAULTS) for corner in CORNERS]
+        + [(Stage("series", code, 0.6, SWEEP_VPP, linear=True, unit_um=CHOSEN_UM), "tt") for code in (1, 15)],
     }
     return groups
 
@@ -247,9 +253,24 @@ def report(groups, records, predicted, pseudo, sign: dict, cv: dict) -> str:
             lines.append(f"{fault or 'none':21s}{corner:>8s}  {cell3(job)}{records[job].out_vpp:9.4f}  {verdict}")
     lines.append("")
 
+    lines += [_rule("-"), f"Chosen unit, {CHOSEN_UM:g} um: series, VCM 0.6 V, {SWEEP_VPP} Vpp input", _rule("-"),
+              f"{'form':9s}{'corner':>8s}" + "".join(f"{'code ' + str(code):>9s}" for code in SWEEP_CODES)]
+    for corner in CORNERS:
+        lines.append(f"{'series':9s}{corner:>8s}" + "".join(
+            f"{records[Stage('series', code, 0.6, SWEEP_VPP, unit_um=CHOSEN_UM), corner].sthd_db:9.2f}"
+            for code in SWEEP_CODES))
+    lines += ["", f"{'fault':21s}{'corner':>8s}{'S/THD dB':>10s}{'out Vpp':>9s}  row 1, code 15, {ROW_VPP} Vpp input"]
+    for fault in (None, *stage_ideal.FAULTS):
+        for corner in CORNERS:
+            record = records[Stage("series", 15, 0.6, ROW_VPP, fault, unit_um=CHOSEN_UM), corner]
+            verdict = "fails (caught)" if record.sthd_db < ROW1_MIN_DB else "passes"
+            lines.append(f"{fault or 'none':21s}{corner:>8s}{record.sthd_db:10.2f}{record.out_vpp:9.4f}  {verdict}")
+    lines.append("")
+
     lines += [_rule("-"), "Numerical floor: linear capacitors, then tolerance and time step", _rule("-")]
-    for stage, corner in groups["floor"] + groups["tolerance"]:
-        base = Stage(stage.form, stage.code, stage.vcm, stage.vpp)
+    floor_4u = [job for job in groups["unit"] if job[0].linear]
+    for stage, corner in groups["floor"] + floor_4u + groups["tolerance"]:
+        base = Stage(stage.form, stage.code, stage.vcm, stage.vpp, unit_um=stage.unit_um)
         note = "" if stage.linear else f"  (reltol 1e-6, 5 ns: {records[base, corner].sthd_db:.2f})"
         lines.append(f"{stage.name:42s}{corner:>8s}{records[stage, corner].sthd_db:9.2f}{note}")
     lines.append("")

@@ -89,7 +89,7 @@ The whole study runs outside CI.
    python benches/stage_ideal.py FORM CODE VCM [--vpp V] [--corner NAME] [--fault NAME] [--linear]
    python benches/run_cv.py [--predict]
 
-``benches/run_stage_ideal.py`` checks the op-amp's sign, runs the C(V) benches and sweeps at the three corners, then runs 129 stage decks in a pool of four ngspice processes, each with one thread. It writes the records to build/stage_ideal/records.json and the report doc/compensation_results.txt. ``--report-only`` writes the report again from the saved records. A run that fails is listed and fails the command, and no report is written. The committed report comes from one run of ``python benches/run_stage_ideal.py -j 4``, which took 11 minutes 25 seconds on 4 cores with the charge-balance predictions of section 7. A MOS run took 11.1 CPU seconds on average and 27.9 s at most.
+``benches/run_stage_ideal.py`` checks the op-amp's sign, runs the C(V) benches and sweeps at the three corners, then runs 155 stage decks in a pool of four ngspice processes, each with one thread. It writes the records to build/stage_ideal/records.json and the report doc/compensation_results.txt. ``--report-only`` writes the report again from the saved records. A run that fails is listed and fails the command, and no report is written. The committed report comes from one run of ``python benches/run_stage_ideal.py -j 4 --report doc/compensation_results.txt``, which took 14 minutes on 4 cores with the charge-balance predictions of section 7. A MOS run took 13.2 CPU seconds on average and 28.3 s at most. An earlier run of the 129 decks at 3 um alone gave the same figures to the last printed digit.
 
 The CI tests are in tests/test_stage_ideal.py and tests/test_stage_model.py. The slow ones run the op-amp sign deck, the linear-capacitor deck at code 1 and the series stage at code 15, VCM 0.6 V and 0.64 Vpp, which must read 77.5 dB within 3 dB (*sauce architecture*, section 3), a gain of -15/16 within 0.1 % and 0.6 Vpp output within 0.2 %.
 
@@ -397,7 +397,22 @@ Bias lost is an expected miss, as design-review R7 states. The study reads it 15
 
 VCM is 0.6 V, fixed by the op-amp's headroom (*sauce architecture*, section 3), and the study does not move it. It adds the following. With ideal op-amp and switches, the series stage meets row 1 at full-scale code with 15.6 dB to spare at ss_hot (75.55 dB), and each 50 mV of VCM would add about 4.5 dB. The smaller codes are limited by the series unit's own even part, 58.9 to 64.4 dB at code 1 over the corners, and would fall below 60 dB at ss_hot, which the datasheet must show even though row 1 is read at full-scale code only. Both other forms lose 10.9 to 13.8 dB against the series form at every point, so series compensation stays the stage's form.
 
-11 What was not run
+11 Chosen unit
+==============
+
+*Density and unit size of the capacitors* chose W = L = 4 um for the unit. The series stage was run again at that size, at VCM 0.6 V and the three corners, with its faults and its linear floor. The table gives S/THD in dB at 0.6 Vpp differential input, from ``make study-compensation``.
+
+======== ======= ====== ====== ====== ====== =======
+Form     Corner  code 1 code 2 code 4 code 8 code 15
+======== ======= ====== ====== ====== ====== =======
+series   tt      60.95  61.05  61.52  63.35  78.83
+series   ss_hot  58.94  59.09  59.50  61.33  76.80
+series   ff_cold 64.33  64.43  64.90  66.75  82.26
+======== ======= ====== ====== ====== ====== =======
+
+Every figure lies within 0.05 dB of the 3 um unit's, because the curvature of C(V) per unit of gate area hardly depends on the size. At code 15 and 0.64 Vpp the stage reads 77.57, 75.54 and 81.00 dB at tt, ss_hot and ff_cold. Series cancellation broken reads 47.44, 45.36 and 50.90 dB (caught by row 1) and bias lost 93.97, 90.06 and 97.19 dB (an expected miss). The linear floor is 190.53 dB at code 1 and 203.03 dB at code 15.
+
+12 What was not run
 ===================
 
-Every device was W = L = 3 um. While the study ran, *Density and unit size of the capacitors* chose W = L = 4 um for the unit, and no stage run was made at 4 um. The study used an ideal op-amp and ideal switches and no parasitics. Node-A switch charge (which froze node A at -1.35 mV in cv_series), well junctions, node A's capacitance to VSS, the real op-amp's gain, bandwidth and output range, and mismatch are all absent. The half unit and the trim units were drawn as whole units, and unselected bits were left out. The corners ss_hot and ff_cold were run at VCM 0.6 V only, and the crossings were not run. The parallel form was simulated with both devices at VCM, not with the cell's bias at vdd, and no stage run used the cell moscap_parallel itself. Section 3's row with one capacitor halved in the feedback units of both halves was not repeated, because the planted fault halves the P half only.
+Every device of sections 4 to 10 was W = L = 3 um, and only the series form was run at 4 um (section 11). The study used an ideal op-amp and ideal switches and no parasitics. Node-A switch charge (which froze node A at -1.35 mV in cv_series), well junctions, node A's capacitance to VSS, the real op-amp's gain, bandwidth and output range, and mismatch are all absent. The half unit and the trim units were drawn as whole units, and unselected bits were left out. The corners ss_hot and ff_cold were run at VCM 0.6 V only, and the crossings were not run. The parallel form was simulated with both devices at VCM, not with the cell's bias at vdd, and no stage run used the cell moscap_parallel itself. Section 3's row with one capacitor halved in the feedback units of both halves was not repeated, because the planted fault halves the P half only.

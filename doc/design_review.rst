@@ -11,7 +11,7 @@ sauce design review
 
 The plan of the weight stage went through one design review before any design work. It found ten faults, R1 to R10, and the plan was changed for each of them without easing a requirement (*Design review of the sauce plan*). Steps named below are those of the order of work in *sauce architecture*, section 15.
 
-Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Step 2 is built. It holds the common-centroid array tiler cap_array with the weight stage's array and a 1-2-4 array, the centroid check with its fault, an array charge bench, and the project extraction with one junction per drawn well. Nothing from later steps is built yet.
+Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Step 2 is built. It holds the common-centroid array tiler cap_array with the weight stage's array and a 1-2-4 array, the centroid check with its fault, an array charge bench, and the project extraction with one junction per drawn well. Step 3 is built. It holds the kT/C rule as code with its transient-noise and .noise checks (*kT/C rule of the capacitor forms*), the density and unit-size study, which chose a unit of W = L = 4 um (*Density and unit size of the capacitors*), the compensation study of the stage with an ideal op-amp and ideal switches (*Compensation study of the weight stage*), the coherent FFT (*Measurement routines*), and a charge-linearity bench of the series unit (*C(V) bench of the MOS capacitor cells*, section 9). Nothing from later steps is built yet.
 
 The table gives each finding with the case that fails, its severity, the fix taken in the plan and the test or run that checks it.
 
@@ -33,12 +33,12 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - medium
      - ngspice adds transient noise only through trnoise and trrandom sources, so a transient noise bench on the extracted stage reads almost nothing and meets the 200 uV stretch row falsely.
      - Output noise is computed from the sampled-noise terms with the extracted capacitances plus the op-amp's .noise over the phase-2 loop bandwidth. trnoise stays in the schematic study with explicit noisy resistors for the switches. The datasheet states that transient noise leaves out device noise.
-     - Not built yet. Step 9 adds the noise bench and its comparison with the trnoise study of step 3.
+     - Step 3 built the kT/C study (``benches/run_ktc.py``, ``make study-ktc``). Each switch is an ideal switch in series with a resistor and a Gaussian noise source of density 4kTR. ngspice 45's trnoise follows no seed and its variance drifted by up to 10 % over a run, so the study uses trrandom, which repeats with its seed, and trnoise stays as a listed miss (``tests/test_ktc_bench.py::test_trnoise_repeats_with_its_seed``) and a 'tool:' pending row. Over 2300 cycles per form at tt the transferred charge's variance is 0.966 to 1.012 of the closed forms (estimate spread 2.95 %), and .noise gives 0.99990 of kT/C for a resistor and 1.0228 for the reset switch. Step 9 adds the noise bench and its comparison with this study.
    * - R3
      - medium to high
      - The n-well plates of every series unit have a junction to substrate that neither the device model nor Magic's extraction holds, about 450 fF per summing node. Beta falls from 0.49 to about 0.4 in silicon, so rows 3 and 5 read optimistic.
      - The simulated netlist carries one ddnwpsub junction per drawn well, from its area and perimeter at its bias, handed to ``signoff`` as ``extracted = "path"``. Wells on one net are merged. The op-amp is sized for beta 0.4.
-     - Step 2 built the extraction with well junctions (``python -m sauce.extract``, run by ``make``), and ``signoff run signoff/primitives.toml`` simulates its netlist. ``tests/test_wells.py`` compares the junction model with ngspice AC of the kit's ddnwpsub, and ``tests/test_extract.py`` compares the wells of moscap and moscap_series with a hand count and fails an unlabelled, floating or shorted well. ``tests/test_cap_array.py`` (``test_summing_wells_against_a_hand_count``) compares the summing node's junctions in cap_array_124's project extraction with a hand count of its two merged SUM wells (59.86 fF). cap_array_stage's summing node carries 219 fF in three merged wells. Step 7 runs rows 3 and 5 on that netlist.
+     - Step 2 built the extraction with well junctions (``python -m sauce.extract``, run by ``make``), and ``signoff run signoff/primitives.toml`` simulates its netlist. ``tests/test_wells.py`` compares the junction model with ngspice AC of the kit's ddnwpsub, and ``tests/test_extract.py`` compares the wells of moscap and moscap_series with a hand count and fails an unlabelled, floating or shorted well. ``tests/test_cap_array.py`` (``test_summing_wells_against_a_hand_count``) compares the summing node's junctions in cap_array_124's project extraction with a hand count of its two merged SUM wells (59.86 fF). cap_array_stage's summing node carries 219 fF in three merged wells. The unit-size study's hand count gives beta 0.444 and 1664.5 fF per output at 3 um, and 0.464 and 2670 fF at the chosen 4 um unit, with the merged summing wells of the drawn arrays (219.22 and 264.35 fF, ``python3 -m sauce.design.unit_size``). Step 7 runs rows 3 and 5 on that netlist.
    * - R4
      - medium
      - A plain two-stage op-amp at 1.2 V reaches at most 54.5 dB, while row 3 at beta 0.4 needs 68 to 69 dB.
@@ -48,17 +48,17 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - medium
      - Well spacing and taps make a series unit of 52 fF take about 92 um2 (0.57 fF/um2), against about 1.24 fF/um2 for a spaced cap_cmim, so the MOS array is the larger one.
      - Density is computed per series unit with the well rules. Wells are merged by net and the node-A switches are placed in the gaps before the unit size is fixed. The stretch area comparison measures the result.
-     - The drawn series unit at 3 um by 3 um takes 90.4 um2 in its own guard ring (``moscap_series.area_um2`` of ``signoff run signoff/primitives.toml``). In cap_array the wells of one net merge across every gap and wells of different nets keep NW.b1 (``signoff run`` DRC on cap_array_124 and cap_array_stage; ``tests/test_cap_array.py``, ``test_slot_frame_keeps_the_well_rules``). cap_array_stage reaches 0.228 fF/um2 of summing-side capacitance (goal ``array_density`` of the same run), dummy ring included (*Capacitor array cap_array*, section 6). Step 3 adds the density and unit-size study. Step 9 adds the cap_cmim comparison.
+     - The drawn series unit at 3 um by 3 um takes 90.4 um2 in its own guard ring (``moscap_series.area_um2`` of ``signoff run signoff/primitives.toml``). In cap_array the wells of one net merge across every gap and wells of different nets keep NW.b1 (``signoff run`` DRC on cap_array_124 and cap_array_stage; ``tests/test_cap_array.py``, ``test_slot_frame_keeps_the_well_rules``). cap_array_stage reaches 0.228 fF/um2 of summing-side capacitance (goal ``array_density`` of the same run), dummy ring included (*Capacitor array cap_array*, section 6). Step 3 built the density and unit-size study (``python3 -m sauce.design.unit_size``, ``tests/test_unit_size.py``). The tiler's slot is 102.8 um2 at 3 um, which gives 0.502 fF/um2 for the series unit and 2.044 fF/um2 for the derived parallel pair, against 1.255 fF/um2 for a cap_cmim of equal capacitance at MIM.b spacing. At 8 um the series unit reaches 1.243 against 1.401 fF/um2. The unit is W = L = 4 um (0.689 fF/um2 per slot, 176.7 uV rms estimated output noise, 92.2 uA modelled stage current). Step 9 adds the cap_cmim comparison.
    * - R6
      - high
      - The halved-capacitor fault planted alike in both halves makes an even-order error that cancels in the differential output. Row 1 then fails only at ss_hot, by 0.2 dB, and not at all at VCM 0.7 V.
      - The fault halves the output-side capacitor of every feedback unit of the P half only (47.0, 44.9 and 50.5 dB). The stage input is set for 0.6 Vpp differential output at the weight 15/16.
-     - Not built yet. Step 7 adds the ``[[fault]]`` entry for row 1.
+     - The compensation study planted the fault in the stage with an ideal op-amp and switches: 47.44, 45.33 and 50.94 dB at 3 um (*Compensation study of the weight stage*, section 9, ``make study-compensation``), caught by row 1 at every corner. Step 7 adds the ``[[fault]]`` entry.
    * - R7
      - medium
      - Tying the bias node to ground does nothing, because node A already resets to VSS. Tying node A to VCM instead removes the signal path, so row 1 fails for the wrong reason.
      - The fault moves the source of the node-A reset switches from VSS to VCM. The schematic gives 74.9, 75.0 and 74.5 dB, so row 1 is expected to pass. Unless the extracted run fails it, the fault stays a listed miss with this analysis.
-     - Not built yet. Step 7 adds the ``[[fault]]`` entry, listed as a miss with its figures.
+     - The compensation study's ideal stage gives 93.99, 90.21 and 97.13 dB at 3 um, which matches the 93.7 dB of the architecture's section 3 but not the 74.9 to 75.0 dB above, whose transient the study did not repeat. Row 1 passes either way, so the fault is an expected miss. Step 7 adds the ``[[fault]]`` entry, listed as a miss with its figures.
    * - R8
      - medium
      - The bias equals VCM. A 0.9 V bias would put node A at -0.3 V, where its reset switch conducts and drains it within a phase, and 0.3 V needs a reset level that no port supplies.
@@ -78,7 +78,7 @@ The table gives each finding with the case that fails, its severity, the fix tak
 2 Later cases C1 to C9
 ======================
 
-Nine further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3. C8 and C9 come from the array of step 2.
+Thirteen further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3. C8 and C9 come from the array of step 2, and C10 to C13 from the studies of step 3.
 
 2.1 Output load
 ---------------
@@ -122,7 +122,7 @@ The table gives the rule taken for each case and its status. Pending items are t
    * - C3
      - The C(V) figure (C(+0.15 V) - C(-0.15 V)) / C(0) is only the odd part. The parallel pair printed 0.000 % and the series unit 0.037 % at tt and VCM 0.6 V, while both fall at the ends of the signal (even parts -4.3 % and -1.07 %), which set the third harmonic of the differential stage.
      - Every C(V) bench prints an odd and an even part at each VCM, computed from its printed capacitances by the post script ``python3 -m sauce.measure.cv``. The series unit's even part is compared with a charge-conservation prediction from the moscap's own C(V). The prediction took node A at VSS and lay 1.7 % of the value off the bench at tt and VCM 0.6 V, because the reset switch's charge freezes node A 1.35 mV below VSS. With that level, which the bench now prints, the two agree within 0.3 %.
-     - ``tests/test_cv_parts.py`` (an even curve reads no odd part, an odd curve no even part, a missing or NaN point fails), ``tests/test_cv_bench.py::test_curvature_is_read``, and ``tests/test_compensation.py``, whose slow tests compare the prediction with cv_series and cv_parallel at tt within 2 %. Figures in *C(V) bench of the MOS capacitor cells*, sections 3 to 5 and 8.
+     - ``tests/test_cv_parts.py`` (an even curve reads no odd part, an odd curve no even part, a missing or NaN point fails), ``tests/test_cv_bench.py::test_curvature_is_read``, and ``tests/test_compensation.py``, whose slow tests compare the prediction with cv_series and cv_parallel at tt within 2 %. Figures in *C(V) bench of the MOS capacitor cells*, sections 3 to 5 and 8. C(V) of each form at the three corners, predicted from -0.3 to +0.3 V and checked against the benches' three points, is in *Compensation study of the weight stage*, section 4. The charge-linearity bench reads the same curvature as a third harmonic, within 1 dB of one twelfth of the even part (``tests/test_charge_linearity.py``).
    * - C4
      - With PYTHON_EXE unset, ``make test`` failed nine kit-LVS tests with "no Python for the deck", although .venv holds the klayout module and the kit's deck runs under it.
      - The kit LVS runs under the runner's own Python (.venv's under ``make``) unless PYTHON_EXE is set. A Python without the klayout module fails with a message that names it. klayout is pinned at 0.30.14.
@@ -147,3 +147,19 @@ The table gives the rule taken for each case and its status. Pending items are t
      - The centroid check's limit of one grid step cannot catch a swap in a 3 x 3 grid, where no swap of two units moves a centroid more than one step, so cap_array_124 passes with any two units swapped.
      - None; the limit stays as planned. The off_centroid fault is judged on cap_array_stage, where swapping the centre unit with a corner unit moves B0 three steps.
      - A listed miss in ``tests/test_centroid.py`` (``test_swap_in_a_three_by_three_grid_fails``, xfail).
+   * - C10
+     - The single biased capacitor's estimate of the architecture's section 3 (56.5 dB at VCM 0.6 V, 75.3 dB at 0.7 V) held each summing node at VCM. The stage's op-amp holds only its output common mode, so the summing nodes move together, and the single device reads 63.92 and 73.14 dB. A C(V) that is linear in V then gives no distortion at all, and only the even part of C(V) counts.
+     - None for the plan. The series form's figures are the same either way (77.58 and 86.01 dB against 77.5 and 85.9 dB), and the study's prediction holds the output common mode as the stage does.
+     - ``tests/test_stage_model.py`` (a linear C(V) gives no distortion with the output common mode held) and *Compensation study of the weight stage*, section 8.
+   * - C11
+     - Every ngspice run was given OMP_NUM_THREADS=1, yet ngspice ran two OpenMP threads, because its own num_threads defaults to 2.
+     - ``sauce.measure.ngspice.run_deck`` writes ``set num_threads=1`` into each run folder's .spiceinit.
+     - Fixed in step 3. ``tests/test_stage_ideal.py::test_ideal_opamp_inverts_and_holds_vcm`` finds the line in its run folder's .spiceinit. The runs that ``signoff`` makes are its own and were not changed.
+   * - C12
+     - With the plan's unit of W = L = 3 um, the stage's estimated output noise is 229.5 uV rms differential against the 200 uV stretch limit. The sampled terms alone give 157 uV, so the limit fails for any op-amp noise factor above about 1.4.
+     - The unit is W = L = 4 um, which gives 176.7 uV with the assumed factor of 2.5 and meets the limit up to a factor of about 3.8. The op-amp is sized for it: about 2.67 pF per output and beta 0.46 in phase 2, and about 1.6 pF per output for a following stage's input array.
+     - The unit-size study (*Density and unit size of the capacitors*, section 4). moscap_series_4u and cap_array_stage_4u are in the catalogue. Step 5 sizes the op-amp for this load and step 9 measures the noise. The noise factor and the settling model are estimates until then.
+   * - C13
+     - ngspice 45's trnoise source follows neither ``setseed`` nor ``.option seed``, so two runs of one deck differ, and its variance drifted from 0.99 to 0.90 of its setting over two million values.
+     - The kT/C benches use trrandom with the same density, which repeats with its seed. The plan's "trnoise runs" stand on a 'tool:' pending row.
+     - A listed miss, ``tests/test_ktc_bench.py::test_trnoise_repeats_with_its_seed`` (xfail), and *kT/C rule of the capacitor forms*.

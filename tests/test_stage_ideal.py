@@ -67,6 +67,10 @@ def _tone(third: float = 0.0, gain: float = -0.9375):
     dict(form="single", fault="bias_lost"),
     dict(reltol=1e-1),
     dict(max_step_ns=0.09),
+    dict(unit_um=0.999),
+    dict(unit_um=10.001),
+    dict(unit_um=True),
+    dict(unit_um="4"),
 ])
 def test_arguments_past_their_range_fail(arguments):
     with pytest.raises(ValueError):
@@ -75,7 +79,7 @@ def test_arguments_past_their_range_fail(arguments):
 
 @pytest.mark.parametrize("arguments", [
     dict(code=1), dict(code=15), dict(vcm=0.55), dict(vcm=0.75), dict(vpp=0.8), dict(form="parallel"),
-    dict(fault="series_cancellation"), dict(fault="bias_lost"),
+    dict(fault="series_cancellation"), dict(fault="bias_lost"), dict(unit_um=1.0), dict(unit_um=10.0),
 ])
 def test_arguments_at_their_ends_pass(arguments):
     assert "sg13_lv_pmos" in stage_ideal.deck(Stage(**arguments))
@@ -125,6 +129,17 @@ def test_bias_lost_moves_every_reset_source_to_vcm():
     resets = [line.split() for line in text.splitlines() if line.startswith(("Bi", "Bf"))]
     assert len(resets) == 2 * (15 + 16)
     assert all(words[2] == "vcm" for words in resets)
+
+
+def test_chosen_unit_sizes_every_device_and_the_halved_fault():
+    devices = _devices(stage_ideal.deck(Stage(fault="series_cancellation", unit_um=4.0)))
+    assert len(devices) == 2 * 2 * (15 + 16)
+    halved = [words for words in devices if "w=2u" in words]
+    assert len(halved) == 16 and all(words[0].startswith("Xfp") for words in halved)
+    assert all(words[7] == "l=4u" for words in devices)
+    assert sum("w=4u" in words for words in devices) == len(devices) - 16
+    linear = stage_ideal.deck(Stage("series", 1, 0.6, linear=True, unit_um=4.0))
+    assert sum(line.startswith("C") and line.endswith(" 184.889f") for line in linear.splitlines()) == 2 * 2 * 17
 
 
 def test_linear_deck_keeps_the_topology_without_devices():

@@ -28,7 +28,7 @@ The project needs these tools on PATH and the IHP SG13G2 kit under PDK_ROOT
 | magic, netgen | signoff's extraction and LVS |
 | openvaf | the Verilog-A model of the weight stage |
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| python3 | signoff's post script of the C(V) benches (standard library only) |
+| python3 | signoff's post scripts of the benches (standard library and numpy) |
 
 The kit's KLayout LVS deck runs under PYTHON_EXE where it is set, and under
 .venv's Python otherwise. Python packages are pinned in pyproject.toml.
@@ -43,12 +43,12 @@ gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
 | sauce/devices | sg13_lv_pmos and sg13_lv_nmos bodies, from the kit's PCells or drawn by gdstk |
 | sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel, cap_array (common-centroid array of series units) |
 | sauce/netlist | SPICE writers that follow each circuit's topology |
-| sauce/measure | figures read from bench logs, odd and even parts of C(V) |
-| sauce/design | the series unit and the parallel pair predicted from one moscap's C(V); the kit's n-well junction capacitance (wells.py) |
+| sauce/measure | ngspice runs of the benches, figures read from their logs, odd and even parts of C(V), harmonics of a transferred charge, coherent FFT |
+| sauce/design | the series unit, the parallel pair and the ideal stage predicted from one moscap's C(V); the kit's n-well junction capacitance (wells.py); kT/C of each capacitor form (ktc.py); the unit-size study (unit_size.py) |
 | sauce/extract.py | project extraction: Magic's netlist plus one junction per drawn well, into build/extract |
 | sauce/checks | guard-ring check, centroid check of capacitor arrays, label-net check, kit LVS runner |
 | cells | committed SPICE netlists of the catalogue |
-| benches | ngspice decks: C(V) of the capacitor cells, charge per capacitor of the weight stage's array |
+| benches | ngspice decks and study runners: C(V) and charge linearity of the capacitor cells, charge per capacitor of the weight stage's array, kT/C noise, the ideal stage of the compensation study |
 | signoff | configurations, locked limits, the pending list |
 | tests | pytest; tests/cases, tests/fixtures and tests/faults |
 | doc | datasheets, study reports, design review table |
@@ -59,3 +59,14 @@ gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
 bodies from the kit's PCells; `-D body=gdstk` judges the same cells drawn by
 gdstk. What is not met or not built yet stands in signoff/pending, one row
 each with its reason.
+
+## 5 Studies
+
+The studies of the plan run outside CI, each from one make target, and their
+short tests run in `make test`. Each writes its runs under build/.
+
+| Target | Study | Report |
+|---|---|---|
+| `make study-ktc` | kT/C of the series unit, the parallel pair and a single capacitor, by transient noise and .noise | doc/ktc.rst |
+| `make study-unit-size` | area and density per unit, and the unit size against noise, area and settling current | doc/unit_size.rst |
+| `make study-compensation` | C(V) of each form at the corners and S/THD of the stage with an ideal op-amp and switches | doc/compensation.rst, doc/compensation_results.txt (generated) |
