@@ -149,10 +149,14 @@ rings included (``cell.info["slots"]``).
 ===========
 
 The catalogue holds the weight stage's array and a small 1-2-4 array at the
-default unit (W = L = 3 um), and the 1-2-4 array again at W = L = 6 um. Areas
-are signoff's ``CELL.area_um2`` from ``signoff run signoff/primitives.toml``.
-The slot pitch is 14.71 um by 6.99 um at the default unit and 20.71 um by
-9.99 um at 6 um.
+default unit (W = L = 3 um), the 1-2-4 array again at W = L = 6 um, and the
+weight stage's array at W = L = 4 um, the unit chosen by the unit-size study
+(*Density and unit size of the capacitors*). Areas are signoff's
+``CELL.area_um2`` from ``signoff run signoff/primitives.toml``. The slot pitch
+is 14.71 um by 6.99 um at the default unit, 16.71 um by 7.99 um at 4 um and
+20.71 um by 9.99 um at 6 um. The grid is given as columns by rows; at 4 um the
+tiler turns it, because that outline is the smaller one there. The array
+charge bench of section 6 runs on cap_array_stage at 3 um only.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +185,12 @@ The slot pitch is 14.71 um by 6.99 um at the default unit and 20.71 um by
      - 18
      - 5484.3
      - 783.5
+   * - cap_array_stage_4u
+     - 9 x 7
+     - 34
+     - 29
+     - 9413.6
+     - 276.9
 
 A slot takes 102.8 um2 and an active unit of cap_array_stage 210.3 um2 once its
 share of the dummies, the buses and the ring is counted.

@@ -89,7 +89,9 @@ room for the gate head and its Metal1 bar at M1.b from the ring.
 ===========
 
 The catalogue holds each cell at its default and at a second size, W = L =
-6 um (for guard_ring, a 6 um box with the n-well ring). Areas are signoff's
+6 um (for guard_ring, a 6 um box with the n-well ring). moscap_series is also
+held at W = L = 4 um, the unit chosen by the unit-size study (*Density and
+unit size of the capacitors*). Areas are signoff's
 ``CELL.area_um2``, from ``signoff run signoff/primitives.toml`` and the same
 run with ``-D body=gdstk``, which gave equal figures. Magic's wiring
 capacitance is ``CELL.wiring_fF`` of Magic's own netlist, and the well
@@ -145,6 +147,11 @@ extraction is the sum of the two.
      - 189.2
      - 14.4
      - 38.9
+   * - moscap_series_4u
+     - 32 + 0.065
+     - 119.4
+     - 9.6
+     - 32.4
 
 Each drawn well adds one junction to VSS, 14.1 fF for a 3 um plate at 0.6 V
 and 12.4 fF for the BP well of moscap_parallel at 1.2 V. Magic's IHP
