@@ -24,11 +24,9 @@ even / 12 at A = v, which is the cross-check against the C(V) bench.
 from __future__ import annotations
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from sauce.measure.figures import BenchError, parse_figures
+from sauce.measure.figures import BenchError, bench_log, parse_figures
 
 STEP_V = 0.075
 VCMS = ("055", "060", "075")
@@ -102,15 +100,7 @@ def figures_of(raw: dict[str, float]) -> dict[str, float]:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            log = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("no log named and SIGNOFF_DIR unset")
-        if not log.is_file():
-            raise BenchError(f"no bench log {log}")
-        figures = figures_of(parse_figures(log.read_text(errors="replace"), RAW))
+        figures = figures_of(parse_figures(bench_log(argv[0] if argv else None), RAW))
     except (BenchError, ValueError) as error:
         print(f"charge linearity: {error}", file=sys.stderr)
         return 1

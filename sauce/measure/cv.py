@@ -18,11 +18,9 @@ makes, but not the third harmonic of the even part.
 from __future__ import annotations
 
 import math
-import os
 import sys
-from pathlib import Path
 
-from sauce.measure.figures import BenchError, parse_figures
+from sauce.measure.figures import BenchError, bench_log, parse_figures
 
 SIGNAL_V = 0.15
 VCMS = ("055", "060", "075")
@@ -75,15 +73,7 @@ def parts_of(figures: dict[str, float]) -> dict[str, float]:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            log = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("no log named and SIGNOFF_DIR unset")
-        if not log.is_file():
-            raise BenchError(f"no bench log {log}")
-        figures = parts_of(parse_figures(log.read_text(errors="replace"), RAW))
+        figures = parts_of(parse_figures(bench_log(argv[0] if argv else None), RAW))
     except (BenchError, ValueError) as error:
         print(f"cv parts: {error}", file=sys.stderr)
         return 1

@@ -34,15 +34,13 @@ from __future__ import annotations
 import argparse
 import math
 import numbers
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from sauce.measure.figures import BenchError, parse_figures
+from sauce.measure.figures import BenchError, bench_log, parse_figures
 
 HIGHEST = 9
 
@@ -190,17 +188,9 @@ def main(argv: list[str] | None = None) -> int:
                 raise BenchError(f"{name!r} is not a figure name")
         if options.samples < 1:
             raise BenchError(f"--samples {options.samples} is not a positive count")
-        if options.log:
-            log = Path(options.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise BenchError("no log named and SIGNOFF_DIR unset")
-        if not log.is_file():
-            raise BenchError(f"no bench log {log}")
-
+        text = bench_log(options.log)
         names = sample_names(options.prefix, options.samples)
-        figures = parse_figures(log.read_text(errors="replace"), names)
+        figures = parse_figures(text, names)
         result = sthd([figures[name] for name in names], options.cycles, options.highest)
     except (BenchError, ValueError) as error:
         print(f"fft: {error}", file=sys.stderr)

@@ -4,7 +4,9 @@
 from __future__ import annotations
 
 import math
+import os
 import re
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -41,3 +43,16 @@ def parse_figures(text: str, names) -> dict[str, float]:
             raise BenchError(f"figure {name} is not finite: {values[0]!r}")
         figures[name] = value
     return figures
+
+
+def bench_log(named: str | None = None) -> str:
+    """Text of the log named, or of $SIGNOFF_DIR/run.log when none is named."""
+    if named:
+        log = Path(named)
+    elif os.environ.get("SIGNOFF_DIR"):
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        raise BenchError("no log named and SIGNOFF_DIR unset")
+    if not log.is_file():
+        raise BenchError(f"no bench log {log}")
+    return log.read_text(errors="replace")
