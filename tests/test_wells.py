@@ -3,7 +3,6 @@
 # ==============================================================================
 import math
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -28,7 +27,9 @@ def kit_junction_ff(tmp_path: Path, w_um: float, l_um: float, bias_v: float) -> 
         "let c_ff = -imag(vnw#branch) * 1e15 / (2 * pi * 1e6)\n"
         "print c_ff\n"
         ".endc\n.end\n")
-    shutil.copy(KIT / ".spiceinit", tmp_path / ".spiceinit")
+    # one thread, as sauce.measure.ngspice.run_deck sets it
+    spiceinit = (KIT / ".spiceinit").read_text().rstrip("\n") + "\nset num_threads=1\n"
+    (tmp_path / ".spiceinit").write_text(spiceinit)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parents[2]), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env,
                             capture_output=True, text=True)
