@@ -10,7 +10,8 @@ from sauce.tech import LAYER
 PDK = gf.Pdk(name="sauce_sg13g2", layers=LAYER, cells={}, cross_sections={})
 PDK.activate()
 
-from sauce.primitives.moscap import guard_ring, moscap, moscap_parallel, moscap_series  # noqa: E402
+from sauce.primitives.guard_ring import guard_ring  # noqa: E402
+from sauce.primitives.moscap import moscap, moscap_parallel, moscap_series  # noqa: E402
 from sauce.primitives.cap_array import cap_array  # noqa: E402
 
 __all__ = ["guard_ring", "moscap", "moscap_series", "moscap_parallel", "cap_array"]

@@ -28,8 +28,8 @@ from sauce.devices import SD_EXTENSION, snap
 from sauce.primitives import params
 from sauce.primitives.draw import (METAL3, TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, rect,
                                    shift, via, via1, via_stack)
-from sauce.primitives.moscap import (HEAD_METAL, SWITCH_LAYOUT, WELL_TO_RING, capacitor_core, core_inner, label_box,
-                                     metal2_wire, record, substrate_ring, switch)
+from sauce.primitives.guard_ring import WELL_TO_RING, label_box, record, substrate_ring
+from sauce.primitives.moscap import HEAD_METAL, SWITCH_LAYOUT, capacitor_core, core_inner, metal2_wire, switch
 from sauce.tech import LAYER
 from sauce.tech.rules import rule
 

@@ -1,7 +1,7 @@
 # ==============================================================================
-# sauce/primitives/moscap.py       guard ring and MOS capacitor cells
+# sauce/primitives/moscap.py       MOS capacitor cells
 # ==============================================================================
-"""guard_ring, moscap, moscap_series and moscap_parallel.
+"""moscap, moscap_series and moscap_parallel.
 
 Every cell sits in a closed p+ substrate-tap ring on Metal1. A capacitor core
 is one sg13_lv_pmos with its gate contacted above the channel and its source
@@ -19,6 +19,7 @@ from sauce.devices import SD_EXTENSION, mos_body, snap
 from sauce.primitives import params
 from sauce.primitives.draw import (TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, place_body,
                                    rect, shift, tap_ring, via1)
+from sauce.primitives.guard_ring import WELL_TO_RING, label_box, record, ring_bottom, substrate_ring
 from sauce.tech import LAYER
 from sauce.tech.rules import rule
 
@@ -34,9 +35,6 @@ BAR_MIN_HALF = 0.18
 # tap ring clearances around a core
 RING_GAP = 0.36
 RING_GAP_TOP = 0.75
-
-# substrate ring clearance from any well: NW.f plus margin
-WELL_TO_RING = 0.30
 
 SWITCH_LAYOUT = {"jog": 0.45, "lift": 0.40}
 
@@ -126,49 +124,9 @@ def metal2_wire(component: gf.Component, start: tuple[float, float], end: tuple[
                                    max(start[0], end[0]) + half, max(start[1], end[1]) + half))
 
 
-def label_box(box: Box, size: float = 0.16) -> Box:
-    """A small square at the centre of a metal shape, for the pin."""
-    x = snap((box[0] + box[2]) / 2)
-    y = snap((box[1] + box[3]) / 2)
-    half = min(size, box[2] - box[0], box[3] - box[1]) / 2
-    return (x - half, y - half, x + half, y + half)
-
-
-def ring_bottom(ring: Box) -> Box:
-    return (ring[0], ring[1], ring[2], ring[1] + TAP_WIDTH)
-
-
-def substrate_ring(component: gf.Component, inner: Box) -> Box:
-    outer = tap_ring(component, inner, p_type=True)
-    pin(component, "VSS", label_box(ring_bottom(outer)))
-    return outer
-
-
-def record(component: gf.Component, **values) -> None:
-    for key, value in values.items():
-        component.info[key] = value
-
-
 # ------------------------------------------------------------------------------
 # cells
 # ------------------------------------------------------------------------------
-@params.checked
-@gf.cell
-def guard_ring(width: float = 4.0, height: float = 4.0, well_ring: bool = False, body: str = "auto") -> gf.Component:
-    """Closed p+ substrate-tap ring around a width x height box, n-well ring optional."""
-    component = gf.Component()
-    inner: Box = (0.0, 0.0, width, height)
-    if well_ring:
-        ring = tap_ring(component, inner, p_type=False)
-        nwell = grow(ring, rule("NW.e"))
-        rect(component, LAYER.NWELL, nwell)
-        pin(component, "WELL", label_box(ring_bottom(ring)))
-        inner = grow(nwell, WELL_TO_RING)
-    substrate_ring(component, inner)
-    record(component, well_ring=well_ring)
-    return component
-
-
 @params.checked
 @gf.cell
 def moscap(w: float = 3.0, l: float = 3.0, bias: float = 0.6, device: str = "sg13_lv_pmos",

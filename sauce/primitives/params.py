@@ -18,6 +18,15 @@ RINGS_RANGE = (1, 4)
 DEVICES = ("sg13_lv_pmos",)
 FORMS = ("series", "parallel")
 
+# transistor arrays: width and length of one finger, counts of fingers and units
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+FINGER_WIDTH_RANGE = (0.5, 10.0)
+FINGER_LENGTH_RANGE = (0.13, 10.0)
+FINGERS_RANGE = (1, 8)
+DUMMIES_RANGE = (1, 4)
+OUTPUTS_RANGE = (1, 4)
+UNITS_RANGE = (1, 8)
+
 
 def in_range(name: str, value: float, allowed: tuple[float, float], unit: str = "um") -> float:
     low, high = allowed
@@ -63,15 +72,32 @@ LENGTHS = {
 }
 
 
-def validate(arguments: dict) -> None:
+def check_units(name: str, value) -> tuple[int, ...]:
+    """A tuple of unit counts, one per output."""
+    low, high = OUTPUTS_RANGE
+    if not isinstance(value, tuple) or not low <= len(value) <= high:
+        raise ValueError(f"{name}={value!r} is out of range; allowed a tuple of {low} to {high} unit counts")
+    for count in value:
+        check_count(name, count, UNITS_RANGE)
+    return value
+
+
+def validate(arguments: dict, devices: tuple[str, ...] = DEVICES, lengths: dict | None = None) -> None:
     """Check every known parameter of a cell call; unknown names are refused."""
+    lengths = {**LENGTHS, **(lengths or {})}
     for name, value in arguments.items():
-        if name in LENGTHS:
-            on_grid(name, in_range(name, value, LENGTHS[name]))
+        if name in lengths:
+            on_grid(name, in_range(name, value, lengths[name]))
+        elif name == "device":
+            one_of(name, value, devices)
+        elif name in ("fingers", "dummies"):
+            check_count(name, value, FINGERS_RANGE if name == "fingers" else DUMMIES_RANGE)
+        elif name == "outputs":
+            check_units(name, value)
+        elif name == "cascode":
+            check_flag(name, value)
         elif name == "bias":
             in_range(name, value, BIAS_RANGE, unit="V")
-        elif name == "device":
-            one_of(name, value, DEVICES)
         elif name == "body":
             one_of(name, value, BODIES)
         elif name == "well_ring":
@@ -85,20 +111,28 @@ def validate(arguments: dict) -> None:
             raise ValueError(f"{name}={value!r}: no range is known for this parameter")
 
 
-def checked(cell_function):
+# finger sizes of transistor arrays, in place of the capacitor ranges
+TRANSISTOR_LENGTHS = {"w": FINGER_WIDTH_RANGE, "l": FINGER_LENGTH_RANGE, "cascode_l": FINGER_LENGTH_RANGE}
+
+
+def checked(cell_function=None, *, devices: tuple[str, ...] = DEVICES, lengths: dict | None = None):
     """Validate the arguments before gdsfactory's cell cache is asked.
 
     gdsfactory names a cell from its arguments and returns a cached cell for a
     name it has seen, so a call such as w="3" would reach the cell built for
-    w=3.0 without running the body's own checks.
+    w=3.0 without running the body's own checks. Used bare, or with the
+    devices and length ranges of a transistor cell.
     """
-    signature = inspect.signature(cell_function)
+    def wrap(function_to_check):
+        signature = inspect.signature(function_to_check)
 
-    @functools.wraps(cell_function)
-    def function(*args, **kwargs):
-        bound = signature.bind(*args, **kwargs)
-        bound.apply_defaults()
-        validate(dict(bound.arguments))
-        return cell_function(*args, **kwargs)
+        @functools.wraps(function_to_check)
+        def function(*args, **kwargs):
+            bound = signature.bind(*args, **kwargs)
+            bound.apply_defaults()
+            validate(dict(bound.arguments), devices, lengths)
+            return function_to_check(*args, **kwargs)
 
-    return function
+        return function
+
+    return wrap(cell_function) if cell_function is not None else wrap
