@@ -47,12 +47,24 @@ def _array(name: str, capacitors: tuple = BINARY_124, w: float = 3.0, l: float =
     return circuits.cap_array(name, grid.slots, widths(parsed, w), names, l, switch_w, switch_l)
 
 
+def _pair(name: str, device: str = "sg13_lv_nmos", w: float = 3.0, l: float = 1.0, fingers: int = 2,
+          dummies: int = 1) -> Circuit:
+    return circuits.diff_pair(name, device, w, l, fingers, dummies)
+
+
+def _mirror(name: str, device: str = "sg13_lv_nmos", w: float = 4.0, l: float = 1.0, outputs: tuple = (1,),
+            cascode: bool = False, cascode_l: float = 0.5, dummies: int = 1) -> Circuit:
+    return circuits.current_mirror(name, device, w, l, outputs, cascode, cascode_l, dummies)
+
+
 CIRCUITS: dict[str, Callable[..., Circuit]] = {
     "guard_ring": _ring,
     "moscap": _moscap,
     "moscap_series": _series,
     "moscap_parallel": _parallel,
     "cap_array": _array,
+    "diff_pair": _pair,
+    "current_mirror": _mirror,
 }
 
 CATALOGUE: tuple[Entry, ...] = (
@@ -69,6 +81,21 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("cap_array_124_6u", "cap_array", {"capacitors": BINARY_124, "w": 6.0, "l": 6.0}),
     Entry("moscap_series_4u", "moscap_series", {"w": 4.0, "l": 4.0}),
     Entry("cap_array_stage_4u", "cap_array", {"capacitors": WEIGHT_STAGE, "w": 4.0, "l": 4.0}),
+)
+
+# transistor arrays of step 4: the op-amp's pair is 2 fingers of 3 um by 1 um a side
+TRANSISTOR_ARRAYS: tuple[Entry, ...] = (
+    Entry("diff_pair", "diff_pair"),
+    Entry("diff_pair_x4", "diff_pair", {"w": 2.0, "l": 0.5, "fingers": 4}),
+    Entry("diff_pair_p", "diff_pair", {"device": "sg13_lv_pmos"}),
+    Entry("diff_pair_p_x4", "diff_pair", {"device": "sg13_lv_pmos", "w": 2.0, "l": 0.5, "fingers": 4}),
+    Entry("current_mirror", "current_mirror"),
+    Entry("current_mirror_casc", "current_mirror", {"cascode": True}),
+    Entry("current_mirror_x24", "current_mirror", {"w": 2.0, "l": 2.0, "outputs": (2, 4)}),
+    Entry("current_mirror_p", "current_mirror", {"device": "sg13_lv_pmos"}),
+    Entry("current_mirror_p_casc", "current_mirror", {"device": "sg13_lv_pmos", "cascode": True}),
+    Entry("current_mirror_p_x24", "current_mirror", {"device": "sg13_lv_pmos", "w": 2.0, "l": 2.0,
+                                                      "outputs": (2, 4)}),
 )
 
 

@@ -50,3 +50,65 @@ def cap_array(name: str, slots: tuple[tuple[str, ...], ...], widths: dict[str, f
                     mos(f"XR{index}", NMOS, node, "RST", "VSS", "VSS", switch_w, switch_l)]
     return Circuit(name, (*names, "SUM", "VCM", "RST", "VSS"), devices,
                    title="common-centroid array of series units")
+
+
+# ------------------------------------------------------------------------------
+# transistor arrays
+# ------------------------------------------------------------------------------
+def pair_ports(device: str) -> tuple[str, ...]:
+    # an nmos pair's bulk is the substrate, VSS
+    return ("INP", "INN", "DP", "DN", "S", "VSS") if device == NMOS else ("INP", "INN", "DP", "DN", "S", "WELL", "VSS")
+
+
+def diff_pair(name: str, device: str, w: float, l: float, fingers: int, dummies: int) -> Circuit:
+    # one instance per finger in row order; dummies hold every terminal on the bulk
+    from sauce.primitives.patterns import pair_rows
+
+    bulk = "VSS" if device == NMOS else "WELL"
+    nets = {"A": ("DP", "INP"), "B": ("DN", "INN")}
+    devices = []
+    counts = {"A": 0, "B": 0, "D": 0}
+    for row in pair_rows(fingers, dummies):
+        for unit in row:
+            counts[unit] += 1
+            if unit == "D":
+                devices.append(mos(f"XD{counts[unit]}", device, bulk, bulk, bulk, bulk, w, l))
+            else:
+                drain, gate = nets[unit]
+                devices.append(mos(f"X{unit}{counts[unit]}", device, drain, gate, "S", bulk, w, l))
+    return Circuit(name, pair_ports(device), devices, title="common-centroid differential pair")
+
+
+def output_names(outputs: tuple[int, ...]) -> tuple[str, ...]:
+    return ("OUT",) if len(outputs) == 1 else tuple(f"OUT{index}" for index in range(1, len(outputs) + 1))
+
+
+def mirror_ports(device: str, outputs: tuple[int, ...], cascode: bool) -> tuple[str, ...]:
+    rails = ("VSS",) if device == NMOS else ("VDD", "VSS")
+    return ("IN", *output_names(outputs), *(("CASC",) if cascode else ()), *rails)
+
+
+def current_mirror(name: str, device: str, w: float, l: float, outputs: tuple[int, ...], cascode: bool,
+                   cascode_l: float, dummies: int) -> Circuit:
+    # Every unit is one finger of the reference's size. The cascode form is the
+    # low-voltage one: the bottom gates hang on IN, above the reference's cascode.
+    from sauce.primitives.patterns import mirror_row
+
+    rail = "VSS" if device == NMOS else "VDD"
+    drains = {"R": "IN", **{str(index): net for index, net in enumerate(output_names(outputs), start=1)}}
+    devices = []
+    counts: dict[str, int] = {}
+    for unit in mirror_row(outputs, dummies):
+        counts[unit] = counts.get(unit, 0) + 1
+        tag = f"{unit}_{counts[unit]}" if unit != "D" else str(counts[unit])
+        if unit == "D":
+            devices.append(mos(f"XD{tag}", device, rail, rail, rail, rail, w, l))
+            if cascode:
+                devices.append(mos(f"XDC{tag}", device, rail, rail, rail, rail, w, cascode_l))
+            continue
+        middle = f"N{unit}" if cascode else drains[unit]
+        devices.append(mos(f"XM{tag}", device, middle, "IN", rail, rail, w, l))
+        if cascode:
+            devices.append(mos(f"XC{tag}", device, drains[unit], "CASC", middle, rail, w, cascode_l))
+    form = "cascode current mirror" if cascode else "current mirror"
+    return Circuit(name, mirror_ports(device, outputs, cascode), devices, title=form)
