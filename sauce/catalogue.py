@@ -81,10 +81,7 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("cap_array_124_6u", "cap_array", {"capacitors": BINARY_124, "w": 6.0, "l": 6.0}),
     Entry("moscap_series_4u", "moscap_series", {"w": 4.0, "l": 4.0}),
     Entry("cap_array_stage_4u", "cap_array", {"capacitors": WEIGHT_STAGE, "w": 4.0, "l": 4.0}),
-)
-
-# transistor arrays of step 4: the op-amp's pair is 2 fingers of 3 um by 1 um a side
-TRANSISTOR_ARRAYS: tuple[Entry, ...] = (
+    # transistor arrays: the op-amp's pair is 2 fingers of 3 um by 1 um a side
     Entry("diff_pair", "diff_pair"),
     Entry("diff_pair_x4", "diff_pair", {"w": 2.0, "l": 0.5, "fingers": 4}),
     Entry("diff_pair_p", "diff_pair", {"device": "sg13_lv_pmos"}),
@@ -97,6 +94,8 @@ TRANSISTOR_ARRAYS: tuple[Entry, ...] = (
     Entry("current_mirror_p_x24", "current_mirror", {"device": "sg13_lv_pmos", "w": 2.0, "l": 2.0,
                                                       "outputs": (2, 4)}),
 )
+
+TRANSISTOR_ARRAYS: tuple[Entry, ...] = tuple(item for item in CATALOGUE if item.cell in ("diff_pair", "current_mirror"))
 
 
 def entry(name: str) -> Entry:

@@ -13,5 +13,7 @@ PDK.activate()
 from sauce.primitives.guard_ring import guard_ring  # noqa: E402
 from sauce.primitives.moscap import moscap, moscap_parallel, moscap_series  # noqa: E402
 from sauce.primitives.cap_array import cap_array  # noqa: E402
+from sauce.primitives.diff_pair import diff_pair  # noqa: E402
+from sauce.primitives.current_mirror import current_mirror  # noqa: E402
 
-__all__ = ["guard_ring", "moscap", "moscap_series", "moscap_parallel", "cap_array"]
+__all__ = ["guard_ring", "moscap", "moscap_series", "moscap_parallel", "cap_array", "diff_pair", "current_mirror"]
