@@ -36,7 +36,7 @@ SUBSTRATE = "VSS"
 SUPPLY_V = 1.2
 
 # wells tied to VDD through a port of their own cell; every other well is a plate at the cell's bias
-SUPPLY_PORTS = {"guard_ring": ("WELL",), "moscap_parallel": ("BP",)}
+SUPPLY_PORTS = {"guard_ring": ("WELL",), "moscap_parallel": ("BP",), "diff_pair": ("WELL",)}
 SUPPLY_NET = "VDD"
 
 

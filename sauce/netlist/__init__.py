@@ -5,7 +5,7 @@
 
 Two flavours are written. The simulation netlist is the schematic of signoff's
 LVS. The kit-LVS netlist is the schematic of the kit's KLayout deck and writes
-every kit transistor as an M card. It holds no ntap1 or ptap1 device, because
+every kit transistor as an M card, tied-off dummies aside. It holds no ntap1 or ptap1 device, because
 the deck extracts those only from taps that carry the kit PCells' markers, and
 the cells' own tap rings carry none.
 """
@@ -27,6 +27,16 @@ class Device:
     nets: tuple[str, ...]
     params: dict[str, str] = field(default_factory=dict)
 
+    @property
+    def shorted(self) -> bool:
+        """A kit transistor with every terminal on one net, such as a tied-off dummy.
+
+        The kit's deck purges such a transistor from the layout side only (the
+        purge_devices of its RF-MOS mapping), so the kit-LVS netlist leaves it
+        out. signoff's LVS still compares it.
+        """
+        return self.model in KIT_MOS and len(set(self.nets)) == 1
+
     def line(self, kit_lvs: bool = False) -> str:
         name = self.name
         if kit_lvs and self.model in KIT_MOS:
@@ -46,7 +56,8 @@ class Circuit:
         lines = [f"* {self.name}: {self.title}".rstrip(": "),
                  "* Written by sauce.netlist from the circuit's topology; do not edit.",
                  f".subckt {self.name} {' '.join(self.ports)}"]
-        lines += [device.line(kit_lvs) for device in self.devices]
+        devices = [device for device in self.devices if not (kit_lvs and device.shorted)]
+        lines += [device.line(kit_lvs) for device in devices]
         lines += [".ends", ""]
         return "\n".join(lines)
 
