@@ -6,26 +6,27 @@ offset: input offset, gm and source node of diff_pair and diff_pair_p
 * nmos pair at the op-amp's first-stage bias: 9.5 uA tail, inputs at VCM 0.6 V,
 * drains held at 0.45 V where the nmos cascodes' sources would hold them
 Xnmos inpn innn dpn dnn sn 0 diff_pair
-Vcmn  cmn  0    dc 0.6
-Vidn  vidn 0    dc 0
-Epn   inpn cmn  vidn 0  0.5
-Enn   innn cmn  vidn 0 -0.5
-Vdpn  dpn  0    dc 0.45
-Vdnn  dnn  0    dc 0.45
-Itailn sn  0    dc 9.5u
+Vcmn   cmn   0     dc 0.6
+Vidn   vidn  0     dc 0
+Epn    inpn  cmn   vidn 0   0.5
+Enn    innn  cmn   vidn 0  -0.5
+Vdpn   dpn   0     dc 0.45
+Vdnn   dnn   0     dc 0.45
+Itailn sn    0     dc 9.5u
 
 * pmos pair, same tail and VCM, drains 0.15 V above VCM as the nmos drains
-* are 0.15 V below it. The well is tied to S, so the pair has no body effect
-* and its source sits as low as it can under a 1.08 V supply.
+* are 0.15 V below it. The well is tied to S to remove the body effect, which
+* lowers S by 19 mV at tt and 39 mV at ff_cold against a well at VDD, and the
+* tail needs that room under 1.2 V.
 Xpmos inpp innp dpp dnp sp sp 0 diff_pair_p
-Vdd   vdd  0    dc {vdd}
-Vcmp  cmp  0    dc 0.6
-Vidp  vidp 0    dc 0
-Epp   inpp cmp  vidp 0  0.5
-Enp   innp cmp  vidp 0 -0.5
-Vdpp  dpp  0    dc 0.75
-Vdnp  dnp  0    dc 0.75
-Itailp vdd sp   dc 9.5u
+Vdd    vdd   0     dc {vdd}
+Vcmp   cmp   0     dc 0.6
+Vidp   vidp  0     dc 0
+Epp    inpp  cmp   vidp 0   0.5
+Enp    innp  cmp   vidp 0  -0.5
+Vdpp   dpp   0     dc 0.75
+Vdnp   dnp   0     dc 0.75
+Itailp vdd   sp    dc 9.5u
 
 .control
 set wr_singlescale

@@ -19,8 +19,10 @@ difference of two sides, so with a = W L of one finger
 
 The current-factor term reaches the input through gm/Id of one side at its
 bias, because a current error dI/I needs (dI/I) / (gm/Id) of input to cancel.
-The threshold shift that a change of L brings is left out (under 1 % of the
-total at L = 1 um).
+A change of L also moves the threshold, against its current-factor effect,
+and that is left out: at L = 1 um and gm/Id 19 a finger 2 % longer needs
+0.26 mV more gate voltage in the model against 1.04 mV from 1/L alone, which
+moves the pair's total by about 0.1 %.
 """
 
 from __future__ import annotations
@@ -31,8 +33,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from sauce.primitives.params import FINGER_LENGTH_RANGE, FINGER_WIDTH_RANGE, FINGERS_RANGE, TRANSISTORS, \
-    check_count, in_range, one_of
+from sauce.primitives.params import (FINGER_LENGTH_RANGE, FINGER_WIDTH_RANGE, FINGERS_RANGE, TRANSISTORS,
+                                     check_count, in_range, one_of)
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 PARAMETERS = MODELS / "sg13g2_moslv_mismatch.lib"
