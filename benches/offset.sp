@@ -3,7 +3,7 @@ offset: input offset, gm and source node of diff_pair and diff_pair_p
 * benches/offset.sp                input offset and source node of both pairs
 * ==============================================================================
 
-* nmos pair at the op-amp's first-stage bias: 9.5 uA tail, inputs at VCM 0.6 V,
+* nmos pair at the op-amp's first-stage bias: 19 uA tail, 9.5 uA a side, VCM 0.6 V,
 * drains held at 0.45 V where the nmos cascodes' sources would hold them
 Xnmos inpn innn dpn dnn sn 0 diff_pair
 Vcmn   cmn   0     dc 0.6
@@ -12,12 +12,13 @@ Epn    inpn  cmn   vidn 0   0.5
 Enn    innn  cmn   vidn 0  -0.5
 Vdpn   dpn   0     dc 0.45
 Vdnn   dnn   0     dc 0.45
-Itailn sn    0     dc 9.5u
+Itailn sn    0     dc 19u
 
 * pmos pair, same tail and VCM, drains 0.15 V above VCM as the nmos drains
-* are 0.15 V below it. The well is tied to S to remove the body effect, which
-* lowers S by 19 mV at tt and 39 mV at ff_cold against a well at VDD, and the
-* tail needs that room under 1.2 V.
+* are 0.15 V below it. The well is tied to S, so the pair has no body effect
+* and its source-well junction is never forward biased, even at ss_hot where
+* S rises above the 1.08 V supply. Against a well at VDD this also lowers S
+* by 10 mV at tt and 32 mV at ff_cold, room that the tail needs.
 Xpmos inpp innp dpp dnp sp sp 0 diff_pair_p
 Vdd    vdd   0     dc {vdd}
 Vcmp   cmp   0     dc 0.6
@@ -26,7 +27,7 @@ Epp    inpp  cmp   vidp 0   0.5
 Enp    innp  cmp   vidp 0  -0.5
 Vdpp   dpp   0     dc 0.75
 Vdnp   dnp   0     dc 0.75
-Itailp vdd   sp    dc 9.5u
+Itailp vdd   sp    dc 19u
 
 .control
 set wr_singlescale

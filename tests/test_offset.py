@@ -331,8 +331,8 @@ def deck_lines():
 
 def test_deck_tails_are_those_the_reader_checks():
     tails = {words[0]: words[-1] for words in deck_lines() if words and words[0].lower().startswith("itail")}
-    assert tails == {"Itailn": "9.5u", "Itailp": "9.5u"}
-    assert offset.TAIL_A == pytest.approx(9.5e-6)
+    assert tails == {"Itailn": "19u", "Itailp": "19u"}
+    assert offset.TAIL_A == pytest.approx(19e-6)
 
 
 def test_deck_writes_the_columns_the_reader_expects():

@@ -120,9 +120,10 @@ def test_geometry_terms_do_not_shrink_with_area():
 
 
 def test_pair_of_the_op_amp():
-    spread = pelgrom.pair_offset(pelgrom.kit_mismatch(NMOS), 3.0, 1.0, 2, 19.2)
+    # 2 fingers of 3 um by 1 um a side at gm/Id 15.5, its tt bias
+    spread = pelgrom.pair_offset(pelgrom.kit_mismatch(NMOS), 3.0, 1.0, 2, 15.5)
     assert spread.threshold_v == pytest.approx(2.2517e-3, rel=1e-4)
-    assert spread.offset_v == pytest.approx(2.260e-3, rel=1e-3)
+    assert spread.offset_v == pytest.approx(2.2647e-3, rel=1e-4)
 
 
 @pytest.mark.parametrize("name, arguments", [

@@ -33,7 +33,7 @@ import numpy
 
 from sauce.measure.figures import BenchError
 
-TAIL_A = 9.5e-6
+TAIL_A = 19e-6
 TAIL_TOLERANCE = 0.01
 FIT_HALF_WIDTH_V = 1e-3
 VCM_V = 0.6

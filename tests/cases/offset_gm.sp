@@ -9,7 +9,7 @@ Vinp  inp 0 dc 0.6
 Vinn  inn 0 dc 0.6
 Vdp   dp  0 dc 0.45
 Vdn   dn  0 dc 0.45
-Itail s   0 dc 9.5u
+Itail s   0 dc 19u
 
 .control
 op
