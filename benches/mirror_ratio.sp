@@ -1,0 +1,94 @@
+mirror_ratio: current_mirror ratio, output resistance and headroom
+* ==============================================================================
+* benches/mirror_ratio.sp          current_mirror ratio, rout and headroom
+* ==============================================================================
+
+* Every output is held at its headroom h, the voltage from its own rail, so
+* one sweep of h serves both device types. Each meter reads -I(OUT). The
+* post script takes the ratio at the window's middle, the least dV/dI over
+* the window, and the headroom where dV/dI falls to a tenth of its value at
+* the window's middle. Windows in h:
+*   n      plain nmos, the op-amp's tail         0.20 to 0.30 V
+*   ncasc  cascode nmos, generic                 0.30 to 0.90 V
+*   p      plain pmos, generic                   0.30 to 0.90 V
+*   pcasc  cascode pmos, first-stage load        0.35 to 0.50 V
+
+Vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* plain mirrors, 4.75 uA unit
+* ------------------------------------------------------------------------------
+Iinn  vdd  in_n  4.75u
+Xn    in_n out_n 0 current_mirror
+Voutn out_n 0 0.25
+
+Iinp  in_p 0 4.75u
+Xp    in_p out_p vdd 0 current_mirror_p
+Voutp vdd out_p 0.6
+
+* ------------------------------------------------------------------------------
+* cascode mirrors
+* ------------------------------------------------------------------------------
+* CASC bias: one diode-connected kit device at the unit's length carrying the
+* unit current. A quarter of the unit's W/L, the square-law choice, leaves the
+* bottom devices below vdss in this moderate inversion (nmos 38 mV short, pmos
+* 11 mV short at tt), so each diode takes the largest of 1/4, 1/8 and 1/16
+* that keeps both bottom devices 50 mV above vdss at every corner: 1/16 for
+* the nmos (1/8 leaves 15 mV at ff_cold) and 1/8 for the pmos. The least
+* margins are 75 mV and 77 mV, both at ff_cold.
+Ibn        vdd    casc_n 4.75u
+Xbiasn     casc_n casc_n 0 0 sg13_lv_nmos w=0.25u l=1u ng=1
+Iinncasc   vdd    in_ncasc 4.75u
+Xncasc     in_ncasc out_ncasc casc_n 0 current_mirror_casc
+Voutncasc  out_ncasc 0 0.6
+
+Ibp        casc_p 0 4.75u
+Xbiasp     casc_p casc_p vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+Iinpcasc   in_pcasc 0 4.75u
+Xpcasc     in_pcasc out_pcasc casc_p vdd 0 current_mirror_p_casc
+Voutpcasc  vdd out_pcasc 0.425
+
+* ------------------------------------------------------------------------------
+* ratioed mirrors, outputs of 2 and 4 units held at their window's middle
+* ------------------------------------------------------------------------------
+Iinx24n   vdd in_x24n 4.75u
+Xx24n     in_x24n out1_x24n out2_x24n 0 current_mirror_x24
+Vout1x24n out1_x24n 0 0.25
+Vout2x24n out2_x24n 0 0.25
+
+Iinx24p   in_x24p 0 4.75u
+Xx24p     in_x24p out1_x24p out2_x24p vdd 0 current_mirror_p_x24
+Vout1x24p vdd out1_x24p 0.6
+Vout2x24p vdd out2_x24p 0.6
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+op
+let x24n_out1_a = -i(vout1x24n)
+let x24n_out2_a = -i(vout2x24n)
+let x24p_out1_a = -i(vout1x24p)
+let x24p_out2_a = -i(vout2x24p)
+print x24n_out1_a x24n_out2_a x24p_out1_a x24p_out2_a
+
+* sweeps of h, 5 mV a step, past each window's far edge
+dc voutn 0 0.35 0.005
+let iout = -i(voutn)
+wrdata mirror_n.dat iout
+
+dc voutncasc 0 0.95 0.005
+let iout = -i(voutncasc)
+wrdata mirror_ncasc.dat iout
+
+dc voutp 0 0.95 0.005
+let iout = -i(voutp)
+wrdata mirror_p.dat iout
+
+dc voutpcasc 0 0.55 0.005
+let iout = -i(voutpcasc)
+wrdata mirror_pcasc.dat iout
+.endc
+
+.end
