@@ -3,11 +3,11 @@ mirror_ratio: current_mirror ratio, output resistance and headroom
 * benches/mirror_ratio.sp          current_mirror ratio, rout and headroom
 * ==============================================================================
 
-* Every output is held at its headroom h, the voltage from its own rail, so
-* one sweep of h serves both device types. Each meter reads -I(OUT). The
-* post script takes the ratio at the window's middle, the least dV/dI over
-* the window, and the headroom where dV/dI falls to a tenth of its value at
-* the window's middle. Windows in h:
+* Each output is held at its headroom h, the voltage from its own rail, so
+* one sweep of h serves both device types; each meter reads -I(OUT). Every
+* form leaves saturation, by this bench's rule, at the largest h below its
+* window's middle where dV/dI has fallen to a tenth of its value at the
+* middle. Windows in h, the generic one where the op-amp sets none:
 *   n      plain nmos, the op-amp's tail         0.20 to 0.30 V
 *   ncasc  cascode nmos, generic                 0.30 to 0.90 V
 *   p      plain pmos, generic                   0.30 to 0.90 V
@@ -35,7 +35,10 @@ Voutp vdd out_p 0.6
 * 11 mV short at tt), so each diode takes the largest of 1/4, 1/8 and 1/16
 * that keeps both bottom devices 50 mV above vdss at every corner: 1/16 for
 * the nmos (1/8 leaves 15 mV at ff_cold) and 1/8 for the pmos. The least
-* margins are 75 mV and 77 mV, both at ff_cold.
+* margins are 75 mV and 77 mV, both at ff_cold. The nmos reference's own
+* cascode is then in triode (68 mV across it at tt, vdss 130 mV), which costs
+* the nmos form 1 to 3 % of ratio. At ss_hot the bottom device's VGS (319 mV)
+* leaves no CASC that saturates both.
 Ibn        vdd    casc_n 4.75u
 Xbiasn     casc_n casc_n 0 0 sg13_lv_nmos w=0.25u l=1u ng=1
 Iinncasc   vdd    in_ncasc 4.75u

@@ -93,6 +93,17 @@ def test_ratio_error_of_a_bad_current_fails(current):
         mirror.ratio_error(current, 2)
 
 
+def test_ratio_between_two_outputs():
+    assert mirror.ratio_between(9.5e-6, 2, 19.19e-6, 4) == pytest.approx(1.0)
+    assert mirror.ratio_between(19.19e-6, 4, 9.5e-6, 2) == pytest.approx(100 / 1.01 - 100)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 1.9e-5), (9.5e-6, math.nan), (None, 1.9e-5)])
+def test_ratio_between_bad_currents_fails(first, second):
+    with pytest.raises(ValueError, match="not a positive number"):
+        mirror.ratio_between(first, 2, second, 4)
+
+
 def dip(low, high, value):
     return lambda h: value if low < h < high else saturated(h)
 
@@ -266,6 +277,8 @@ def test_post_script_prints_every_figure(tmp_path, capsys):
     assert float(printed["ratio_x24n_out1_pct"]) == pytest.approx(0.0)
     assert float(printed["ratio_x24p_out1_pct"]) == pytest.approx(-1.0)
     assert float(printed["ratio_x24p_out2_pct"]) == pytest.approx(0.5)
+    assert float(printed["ratio_x24n_pct"]) == pytest.approx(0.0)
+    assert float(printed["ratio_x24p_pct"]) == pytest.approx(100 * 1.005 / 0.99 - 100)
     assert float(printed["rout_pcasc_mohm"]) == pytest.approx(5.0, rel=1e-9)
 
 

@@ -7,7 +7,8 @@ The mirror bench holds each output at its headroom h from its own rail,
 sweeps h and writes -I(OUT) against h. With n units per output and the
 4.75 uA unit on IN:
 
-    ratio_F_pct   100 (I(h_mid) / (n 4.75 uA) - 1), h_mid the window's middle
+    ratio_F_pct   100 (I(h_mid) / (n 4.75 uA) - 1), h_mid the window's middle;
+                  for a ratioed mirror also OUT2 against OUT1, 100 (I2 n1 / (I1 n2) - 1)
     rout_F_mohm   least dh/dI over the window, central differences
     head_F_v      largest h below h_mid at which dh/dI has fallen to a tenth
                   of its value at h_mid, interpolated in log(dh/dI)
@@ -56,9 +57,16 @@ RATIOED = {
     "x24p_out2": ("x24p_out2_a", 4),
 }
 
+# outputs of one mirror compared with each other, the second over the first
+BETWEEN = {
+    "x24n": ("x24n_out1", "x24n_out2"),
+    "x24p": ("x24p_out1", "x24p_out2"),
+}
+
 FIGURES = tuple(f"{kind}_{form}_{unit}" for form in FORMS
                 for kind, unit in (("ratio", "pct"), ("rout", "mohm"), ("head", "v"))) + \
-          tuple(f"ratio_{output}_pct" for output in RATIOED)
+          tuple(f"ratio_{output}_pct" for output in RATIOED) + \
+          tuple(f"ratio_{mirror}_pct" for mirror in BETWEEN)
 
 
 # ==============================================================================
@@ -172,6 +180,14 @@ def ratio_error(current: float, units: int, unit_a: float = UNIT_A) -> float:
     return 100.0 * (current / (units * unit_a) - 1.0)
 
 
+def ratio_between(first: float, first_units: int, second: float, second_units: int) -> float:
+    """Error of the second output against the first, scaled by their units."""
+    for current in (first, second):
+        if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+            raise ValueError(f"output current {current!r} is not a positive number")
+    return 100.0 * (second * first_units / (first * second_units) - 1.0)
+
+
 def figures_of(folder: Path, log: str) -> dict[str, float]:
     result = {}
     for form, (name, window) in FORMS.items():
@@ -187,6 +203,9 @@ def figures_of(folder: Path, log: str) -> dict[str, float]:
     raw = parse_figures(log, [name for name, _ in RATIOED.values()])
     for output, (name, units) in RATIOED.items():
         result[f"ratio_{output}_pct"] = ratio_error(raw[name], units)
+    for mirror, (first, second) in BETWEEN.items():
+        (first_name, first_units), (second_name, second_units) = RATIOED[first], RATIOED[second]
+        result[f"ratio_{mirror}_pct"] = ratio_between(raw[first_name], first_units, raw[second_name], second_units)
     return result
 
 
