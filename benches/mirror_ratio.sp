@@ -15,14 +15,17 @@ mirror_ratio: current_mirror ratio, output resistance and headroom
 
 Vdd vdd 0 {vdd}
 
+* unit current, into every IN and every CASC diode
+.param unit=4.75u
+
 * ------------------------------------------------------------------------------
-* plain mirrors, 4.75 uA unit
+* plain mirrors
 * ------------------------------------------------------------------------------
-Iinn  vdd  in_n  4.75u
+Iinn  vdd  in_n  {unit}
 Xn    in_n out_n 0 current_mirror
 Voutn out_n 0 0.25
 
-Iinp  in_p 0 4.75u
+Iinp  in_p 0 {unit}
 Xp    in_p out_p vdd 0 current_mirror_p
 Voutp vdd out_p 0.6
 
@@ -39,27 +42,27 @@ Voutp vdd out_p 0.6
 * cascode is then in triode (68 mV across it at tt, vdss 130 mV), which costs
 * the nmos form 1 to 3 % of ratio. At ss_hot the bottom device's VGS (319 mV)
 * leaves no CASC that saturates both.
-Ibn        vdd    casc_n 4.75u
+Ibn        vdd    casc_n {unit}
 Xbiasn     casc_n casc_n 0 0 sg13_lv_nmos w=0.25u l=1u ng=1
-Iinncasc   vdd    in_ncasc 4.75u
+Iinncasc   vdd    in_ncasc {unit}
 Xncasc     in_ncasc out_ncasc casc_n 0 current_mirror_casc
 Voutncasc  out_ncasc 0 0.6
 
-Ibp        casc_p 0 4.75u
+Ibp        casc_p 0 {unit}
 Xbiasp     casc_p casc_p vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
-Iinpcasc   in_pcasc 0 4.75u
+Iinpcasc   in_pcasc 0 {unit}
 Xpcasc     in_pcasc out_pcasc casc_p vdd 0 current_mirror_p_casc
 Voutpcasc  vdd out_pcasc 0.425
 
 * ------------------------------------------------------------------------------
 * ratioed mirrors, outputs of 2 and 4 units held at their window's middle
 * ------------------------------------------------------------------------------
-Iinx24n   vdd in_x24n 4.75u
+Iinx24n   vdd in_x24n {unit}
 Xx24n     in_x24n out1_x24n out2_x24n 0 current_mirror_x24
 Vout1x24n out1_x24n 0 0.25
 Vout2x24n out2_x24n 0 0.25
 
-Iinx24p   in_x24p 0 4.75u
+Iinx24p   in_x24p 0 {unit}
 Xx24p     in_x24p out1_x24p out2_x24p vdd 0 current_mirror_p_x24
 Vout1x24p vdd out1_x24p 0.6
 Vout2x24p vdd out2_x24p 0.6
@@ -70,6 +73,8 @@ set wr_vecnames
 option numdgt=12
 
 op
+let unit_a = @iinn[dc]
+print unit_a
 let x24n_out1_a = -i(vout1x24n)
 let x24n_out2_a = -i(vout2x24n)
 let x24p_out1_a = -i(vout1x24p)

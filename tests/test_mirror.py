@@ -11,6 +11,7 @@ from sauce.measure.mirror import Window
 
 STEP = 0.005
 R_SAT = 5e6
+UNIT_A = 4.75e-6
 WINDOW = Window(0.20, 0.30)
 
 
@@ -53,6 +54,7 @@ def write_sweep(path, heads, currents):
 
 
 LOG = """\
+unit_a = 4.75e-06
 x24n_out1_a = 9.5e-06
 x24n_out2_a = 1.9e-05
 x24p_out1_a = 9.405e-06
@@ -73,24 +75,45 @@ def run_folder(tmp_path, log=LOG):
 # ==============================================================================
 def test_constant_resistance_is_read_back():
     heads, currents = sweep(saturated)
-    figures = mirror.mirror_figures(heads, currents, WINDOW)
+    figures = mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)
     assert figures["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
     assert figures["ratio_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ratio_error_at_the_middle():
     heads, currents = sweep(saturated, middle_a=4.75e-6 * 1.01)
-    assert mirror.mirror_figures(heads, currents, WINDOW)["ratio_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["ratio_pct"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_ratio_error_of_a_ratioed_output():
-    assert mirror.ratio_error(4 * 4.75e-6 * 0.98, 4) == pytest.approx(-2.0)
+    assert mirror.ratio_error(4 * 4.75e-6 * 0.98, 4, UNIT_A) == pytest.approx(-2.0)
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-6, math.nan, math.inf, "9.5e-6", None])
 def test_ratio_error_of_a_bad_current_fails(current):
     with pytest.raises(ValueError, match="not a positive number"):
-        mirror.ratio_error(current, 2)
+        mirror.ratio_error(current, 2, UNIT_A)
+
+
+@pytest.mark.parametrize("unit_a", [0.0, -4.75e-6, math.nan, "4.75u", None])
+def test_bad_unit_current_fails(unit_a):
+    heads, currents = sweep(saturated)
+    with pytest.raises(ValueError, match="unit current"):
+        mirror.mirror_figures(heads, currents, WINDOW, unit_a)
+    with pytest.raises(ValueError, match="unit current"):
+        mirror.ratio_error(9.5e-6, 2, unit_a)
+
+
+def test_ratio_follows_the_printed_unit(tmp_path, capsys):
+    assert mirror.main([str(run_folder(tmp_path, LOG.replace("unit_a = 4.75e-06", "unit_a = 9.5e-06")))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ratio_x24n_out1_pct"]) == pytest.approx(-50.0)
+    assert float(printed["ratio_n_pct"]) == pytest.approx(-50.0)
+
+
+def test_post_script_without_unit_current_fails(tmp_path, capsys):
+    assert mirror.main([str(run_folder(tmp_path, LOG.replace("unit_a = 4.75e-06\n", "")))]) == 1
+    assert "unit_a missing" in capsys.readouterr().err
 
 
 def test_ratio_between_two_outputs():
@@ -111,18 +134,18 @@ def dip(low, high, value):
 def test_dip_one_step_outside_the_window_is_not_counted():
     # the segment 0.190 to 0.195 touches the points 0.190 and 0.195 only
     heads, currents = sweep(dip(0.190, 0.195, R_SAT / 4))
-    assert mirror.mirror_figures(heads, currents, WINDOW)["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
 
 
 def test_dip_at_the_window_edge_is_counted():
     heads, currents = sweep(dip(0.195, 0.200, R_SAT / 4))
     # the point 0.200 sees half the segment: harmonic mean of R and R/4
-    assert mirror.mirror_figures(heads, currents, WINDOW)["rout_mohm"] == pytest.approx(2.0, rel=1e-9)
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["rout_mohm"] == pytest.approx(2.0, rel=1e-9)
 
 
 def test_dip_one_step_past_the_upper_edge_is_not_counted():
     heads, currents = sweep(dip(0.305, 0.310, R_SAT / 4))
-    assert mirror.mirror_figures(heads, currents, WINDOW)["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(R_SAT / 2, R_SAT / 3), (R_SAT / 3, R_SAT / 2)])
@@ -134,7 +157,7 @@ def test_least_resistance_in_both_orders(first, second):
             return second
         return saturated(h)
     heads, currents = sweep(resistance)
-    assert mirror.mirror_figures(heads, currents, WINDOW)["rout_mohm"] == pytest.approx(5.0 / 3, rel=1e-9)
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["rout_mohm"] == pytest.approx(5.0 / 3, rel=1e-9)
 
 
 # ==============================================================================
@@ -142,7 +165,7 @@ def test_least_resistance_in_both_orders(first, second):
 # ==============================================================================
 def test_headroom_at_a_sharp_knee():
     heads, currents = sweep(knee(0.1))
-    head = mirror.mirror_figures(heads, currents, WINDOW)["head_v"]
+    head = mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["head_v"]
     # the point 0.100 is the harmonic mean of R and R/50, R/25.5
     expected = 0.105 - STEP * math.log(10) / math.log(25.5)
     assert head == pytest.approx(expected, rel=1e-9)
@@ -150,12 +173,12 @@ def test_headroom_at_a_sharp_knee():
 
 def test_plateau_just_above_a_tenth_is_still_saturated():
     heads, currents = sweep(plateau(0.15, 0.08, R_SAT / 10 * 1.001))
-    assert mirror.mirror_figures(heads, currents, WINDOW)["head_v"] < 0.03
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["head_v"] < 0.03
 
 
 def test_plateau_just_below_a_tenth_has_left_saturation():
     heads, currents = sweep(plateau(0.15, 0.08, R_SAT / 10 * 0.999))
-    head = mirror.mirror_figures(heads, currents, WINDOW)["head_v"]
+    head = mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["head_v"]
     assert 0.145 < head < 0.15
 
 
@@ -168,19 +191,19 @@ def test_headroom_takes_the_higher_crossing_in_both_orders(upper, lower):
             return lower
         return R_SAT
     heads, currents = sweep(resistance)
-    assert 0.155 < mirror.mirror_figures(heads, currents, WINDOW)["head_v"] < 0.165
+    assert 0.155 < mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["head_v"] < 0.165
 
 
 def test_headroom_inside_the_window_is_reported():
     heads, currents = sweep(knee(0.22))
-    head = mirror.mirror_figures(heads, currents, WINDOW)["head_v"]
+    head = mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["head_v"]
     assert 0.215 < head < 0.225
 
 
 def test_sweep_that_never_leaves_saturation_fails():
     heads, currents = sweep(lambda h: R_SAT)
     with pytest.raises(ValueError, match="stays above a tenth"):
-        mirror.mirror_figures(heads, currents, WINDOW)
+        mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)
 
 
 # ==============================================================================
@@ -188,39 +211,39 @@ def test_sweep_that_never_leaves_saturation_fails():
 # ==============================================================================
 def test_window_one_step_inside_the_last_inner_point_passes():
     heads, currents = sweep(knee(0.1), top=0.305)
-    assert mirror.mirror_figures(heads, currents, WINDOW)["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
+    assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["rout_mohm"] == pytest.approx(5.0, rel=1e-9)
 
 
 def test_window_reaching_the_last_point_fails():
     heads, currents = sweep(knee(0.1), top=0.300)
     with pytest.raises(ValueError, match="not inside the sweep"):
-        mirror.mirror_figures(heads, currents, WINDOW)
+        mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)
 
 
 def test_window_below_the_rail_fails():
     heads, currents = sweep(knee(0.1))
     with pytest.raises(ValueError, match="below the rail"):
-        mirror.mirror_figures(heads, currents, Window(-0.01, 0.30))
+        mirror.mirror_figures(heads, currents, Window(-0.01, 0.30), UNIT_A)
 
 
 def test_falling_current_fails():
     heads, currents = sweep(knee(0.1))
     currents[50] = currents[49] - 1e-9
     with pytest.raises(ValueError, match="does not rise with headroom"):
-        mirror.mirror_figures(heads, currents, WINDOW)
+        mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)
 
 
 def test_sweep_out_of_order_fails():
     heads, currents = sweep(knee(0.1))
     heads[10], heads[11] = heads[11], heads[10]
     with pytest.raises(ValueError, match="does not rise at"):
-        mirror.mirror_figures(heads, currents, WINDOW)
+        mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)
 
 
 def test_unequal_columns_fail():
     heads, currents = sweep(knee(0.1))
     with pytest.raises(ValueError, match="against"):
-        mirror.mirror_figures(heads, currents[:-1], WINDOW)
+        mirror.mirror_figures(heads, currents[:-1], WINDOW, UNIT_A)
 
 
 def test_two_point_sweep_fails():
@@ -261,7 +284,7 @@ def test_garbled_sweep_file_fails(tmp_path, text, message):
         # a header alone reads as an empty sweep, which has no inner point
         heads, currents = mirror.read_sweep(path)
         with pytest.raises(ValueError, match="no inner point"):
-            mirror.mirror_figures(heads, currents, WINDOW)
+            mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)
     else:
         with pytest.raises(BenchError, match=message):
             mirror.read_sweep(path)

@@ -4,10 +4,10 @@
 """Ratio error, output resistance and headroom of a current mirror.
 
 The mirror bench holds each output at its headroom h from its own rail,
-sweeps h and writes -I(OUT) against h. With n units per output and the
-4.75 uA unit on IN:
+sweeps h and writes -I(OUT) against h. With n units per output and the unit
+current I_u on IN, which the bench prints as unit_a:
 
-    ratio_F_pct   100 (I(h_mid) / (n 4.75 uA) - 1), h_mid the window's middle;
+    ratio_F_pct   100 (I(h_mid) / (n I_u) - 1), h_mid the window's middle;
                   for a ratioed mirror also OUT2 against OUT1, 100 (I2 n1 / (I1 n2) - 1)
     rout_F_mohm   least dh/dI over the window, central differences
     head_F_v      largest h below h_mid at which dh/dI has fallen to a tenth
@@ -26,7 +26,6 @@ from pathlib import Path
 
 from sauce.measure.figures import BenchError, parse_figures
 
-UNIT_A = 4.75e-6
 SATURATION_FRACTION = 0.1
 EDGE_V = 1e-9
 
@@ -138,9 +137,10 @@ def resistance_at(heads: list[float], currents: list[float], head: float) -> flo
     return resistance(interpolate(heads[1:-1], rises[1:-1], head), head)
 
 
-def mirror_figures(heads: list[float], currents: list[float], window: Window, units: int = 1,
-                   unit_a: float = UNIT_A) -> dict[str, float]:
+def mirror_figures(heads: list[float], currents: list[float], window: Window, unit_a: float,
+                   units: int = 1) -> dict[str, float]:
     """ratio_pct, rout_mohm and head_v of one swept output."""
+    check_unit(unit_a)
     if not 0 <= window.low < window.high:
         raise ValueError(f"window {window.low:g} to {window.high:g} V is empty or below the rail")
     rises = slopes(heads, currents)
@@ -174,7 +174,13 @@ def mirror_figures(heads: list[float], currents: list[float], window: Window, un
     return {"ratio_pct": ratio, "rout_mohm": rout / 1e6, "head_v": head}
 
 
-def ratio_error(current: float, units: int, unit_a: float = UNIT_A) -> float:
+def check_unit(unit_a: float) -> None:
+    if not (isinstance(unit_a, (int, float)) and math.isfinite(unit_a) and unit_a > 0):
+        raise ValueError(f"unit current {unit_a!r} is not a positive number")
+
+
+def ratio_error(current: float, units: int, unit_a: float) -> float:
+    check_unit(unit_a)
     if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
         raise ValueError(f"output current {current!r} is not a positive number")
     return 100.0 * (current / (units * unit_a) - 1.0)
@@ -189,20 +195,21 @@ def ratio_between(first: float, first_units: int, second: float, second_units: i
 
 
 def figures_of(folder: Path, log: str) -> dict[str, float]:
+    raw = parse_figures(log, ["unit_a"] + [name for name, _ in RATIOED.values()])
+    unit_a = raw["unit_a"]
     result = {}
     for form, (name, window) in FORMS.items():
         heads, currents = read_sweep(folder / name)
         try:
-            single = mirror_figures(heads, currents, window)
+            single = mirror_figures(heads, currents, window, unit_a)
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None
         for key, value in single.items():
             kind, unit = key.split("_")
             result[f"{kind}_{form}_{unit}"] = value
 
-    raw = parse_figures(log, [name for name, _ in RATIOED.values()])
     for output, (name, units) in RATIOED.items():
-        result[f"ratio_{output}_pct"] = ratio_error(raw[name], units)
+        result[f"ratio_{output}_pct"] = ratio_error(raw[name], units, unit_a)
     for mirror, (first, second) in BETWEEN.items():
         (first_name, first_units), (second_name, second_units) = RATIOED[first], RATIOED[second]
         result[f"ratio_{mirror}_pct"] = ratio_between(raw[first_name], first_units, raw[second_name], second_units)
