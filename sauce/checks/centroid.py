@@ -1,7 +1,7 @@
 # ==============================================================================
 # sauce/checks/centroid.py         common centroid and dummy edge of arrays
 # ==============================================================================
-"""Centroid check of a capacitor array, from its GDS and extracted connectivity.
+"""Centroid check of a capacitor or transistor array, from its GDS and extracted connectivity.
 
 The file must be a GDS stream with exactly one top cell, which is flattened.
 KLayout's LayoutToNetlist extracts the nets from the layers below. Activ is cut
@@ -10,7 +10,7 @@ the well.
 
     ntap     = Activ NOT GatPoly AND NWell NOT pSD
     diff     = Activ NOT GatPoly NOT ntap
-    channel  = GatPoly AND Activ AND pSD, each polygon lying wholly in NWell
+    channel  = GatPoly AND Activ
 
     NWell - ntap - Cont,  diff - Cont,  GatPoly - Cont
     Cont - Metal1 - Via1 - Metal2 - Via2 - Metal3 - Via3 - Metal4
@@ -18,34 +18,69 @@ the well.
 A text on the pin (2) or text (25) datatype of Metal1 to Metal4 names the net
 of that metal under its origin. A label on no metal fails.
 
-Every channel is a pmos capacitor. Its plate is the net of the NWell around it
-and its gate the net of the GatPoly over it. A unit is the set of channels on
-one gate net (node A). Node A is never a port, so a gate net with a label
-fails. A unit's position is the centroid of its gate area, and its key is the
-set of its plate-net names. A plate net without a label, or with two different
-labels, fails. A capacitor is the set of units of one key and is named by it
-(B0/SUM). A dummy is a unit whose only plate net is VCM.
+Capacitor arrays
+----------------
+Every channel must be a pmos capacitor (AND pSD, each polygon lying wholly in
+NWell). Its plate is the net of the NWell around it and its gate the net of
+the GatPoly over it. A unit is the set of channels on one gate net (node A).
+Node A is never a port, so a gate net with a label fails. A unit's position is
+the centroid of its gate area, and its key is the set of its plate-net names.
+A plate net without a label, or with two different labels, fails. A capacitor
+is the set of units of one key and is named by it (B0/SUM). A dummy is a unit
+whose only plate net is VCM.
 
+Transistor arrays
+-----------------
+The caller asks for this mode (--transistors); it is never guessed from the
+cell. Every channel is a unit, placed at the centroid of its gate area. A
+channel must be an nmos (wholly outside NWell, not in pSD) or a pmos (wholly
+inside NWell and pSD), and any other channel fails. Its two diffusion pieces
+are the diff nets found just outside the two channel edges that border Activ,
+and a channel with any other count of such edges fails.
+
+VSS, VDD and WELL are rails and S is the pair's shared source. A unit's key is
+its drain net, the labelled net of its one diffusion piece that is neither a
+rail nor S. A dummy is a unit whose diffusions and gate are all on rails. A
+cascode mirror stacks two devices in each unit column, and the bottom device's
+drain is an unlabelled internal node. Such a unit takes the key of the devices
+stacked on it, those whose other diffusion piece is that node and whose own
+drain is labelled. A unit fails when its key is ambiguous: drains labelled on
+both sides, a net with two labels, both diffusions unlabelled, a stack that
+reaches no labelled drain or two different ones, or no drain at all beside a
+gate that is not on a rail.
+
+Grid, centroid and edge
+-----------------------
 The placement grid is found on each axis. Unit positions within 5 nm of the
 first of a group form one column (or row), and the columns must be evenly
 spaced to within 5 nm. Their spacing is the grid step. An uneven grid, or one
-of a single column or row, fails rather than having its step guessed.
+of a single column, fails rather than having its step guessed. A capacitor
+array of a single row fails too. A transistor array may be a single row, and
+every unit then lies on the common centroid in y.
 
 The common centroid is the centre of the placement grid, the point about which
 a common-centroid array is symmetric. The mean of the active units would not
 serve, because a capacitor with an odd count pairs its lone unit with a dummy
-and so pulls that mean off the centre. A capacitor passes when its centroid,
-the mean position of its units, lies at most one grid step from the common
-centroid on each axis, so exactly one step passes. The outermost columns and rows form the array's edge. Every slot of
-the edge must hold a unit, and every unit there must be a dummy.
+and so pulls that mean off the centre. A group of units of one key passes when
+its centroid, the mean position of its units, lies at most one grid step from
+the common centroid on each axis, so exactly one step passes.
 
-A missing, unreadable or empty file fails, and so does one without labels,
-without a VCM label, without pmos channels or without an active unit.
+Every slot of the edge must hold a unit, and every unit there must be a dummy.
+A capacitor array's edge is its outermost columns and rows, because it sits in
+a full ring of dummies. A transistor array's edge is its outermost columns
+only. Its rows are a pair's or a cross-quad's two rows, or a cascode's bottom
+and top devices, and all of them hold active units, so dummies stand only at
+the ends of each row.
 
-    python -m sauce.checks.centroid FILE [FILE ...]
+A missing, unreadable or empty file fails, and so does one without labels or
+without an active unit. A capacitor array also fails without a VCM label or
+without pmos channels, and a transistor array without a rail label or without
+channels.
 
-prints per file the grid, a line per capacitor with its unit count, centroid
-and offset, the worst offset and a verdict line, and exits 1 if any file fails.
+    python -m sauce.checks.centroid [--transistors] FILE [FILE ...]
+
+prints per file the grid, a line per group with its unit count, centroid and
+offset, the worst offset and a verdict line, and exits 1 if any file fails.
 """
 
 from __future__ import annotations
@@ -58,9 +93,11 @@ from pathlib import Path
 import klayout.db as kdb
 
 from sauce.checks import gds
-from sauce.tech import GRID, LAYER
+from sauce.tech import GRID
 
 DUMMY_NET = "VCM"
+RAILS = ("VSS", "VDD", "WELL")
+SOURCES = ("S",)
 TOLERANCE = GRID    # um, grouping of positions and evenness of the grid
 LIMIT = 1.0         # grid steps
 DIGITS = 9          # offsets are rounded, so that exactly one step passes
@@ -69,7 +106,7 @@ DIGITS = 9          # offsets are rounded, so that exactly one step passes
 # results
 # ==============================================================================
 @dataclass(frozen=True)
-class Capacitor:
+class Group:
     name: str
     units: int
     centroid: tuple[float, float]   # um
@@ -88,35 +125,33 @@ class Result:
     units: int = 0
     dummies: int = 0
     slots: tuple[int, int] = (0, 0)         # columns, rows
-    step: tuple[float, float] = (0.0, 0.0)  # um
-    capacitors: tuple[Capacitor, ...] = ()
+    step: tuple[float, float] = (0.0, 0.0)  # um, 0 in y for a single row
+    groups: tuple[Group, ...] = ()
+    transistors: bool = False
 
     @property
-    def worst(self) -> Capacitor | None:
-        """The capacitor farthest off the common centroid, first by name on a tie."""
-        return max(self.capacitors, key=lambda capacitor: capacitor.worst, default=None)
+    def worst(self) -> Group | None:
+        """The group farthest off the common centroid, first by name on a tie."""
+        return max(self.groups, key=lambda group: group.worst, default=None)
 
 
 @dataclass(frozen=True)
 class Unit:
     key: tuple[str, ...]
     position: tuple[float, float]   # um
+    dummy: bool
 
     @property
     def name(self) -> str:
         return "/".join(self.key)
-
-    @property
-    def dummy(self) -> bool:
-        return self.key == (DUMMY_NET,)
 
 
 class Rejected(Exception):
     """The layout can't be judged, or fails before the grid is known."""
 
 
-def _plural(number: int, noun: str) -> str:
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+def _plural(number: int, noun: str, plural: str = "") -> str:
+    return f"{number} {noun}" if number == 1 else f"{number} {plural or noun + 's'}"
 
 
 def _more(number: int) -> str:
@@ -128,7 +163,7 @@ def _point(point: kdb.Point, dbu: float) -> str:
 
 
 # ==============================================================================
-# units
+# channels
 # ==============================================================================
 def _inner_point(polygon: kdb.Polygon) -> kdb.Point:
     centre = polygon.bbox().center()
@@ -158,6 +193,14 @@ def _moments(polygon: kdb.Polygon) -> tuple[float, float, float]:
     return totals[0], totals[1], totals[2]
 
 
+def _centroid(polygon: kdb.Polygon, dbu: float) -> tuple[float, float]:
+    area, moment_x, moment_y = _moments(polygon)
+    return moment_x / area * dbu, moment_y / area * dbu
+
+
+# ==============================================================================
+# capacitor units
+# ==============================================================================
 def _plate_name(names: dict[int, set[str]], net, where: str) -> str:
     labels = names.get(net.cluster_id, set())
     if not labels:
@@ -167,7 +210,9 @@ def _plate_name(names: dict[int, set[str]], net, where: str) -> str:
     return next(iter(labels))
 
 
-def _units(layout, top, extractor, layers, names) -> list[Unit]:
+def _capacitor_units(layout, extractor, layers, names) -> list[Unit]:
+    if not any(DUMMY_NET in labels for labels in names.values()):
+        raise Rejected(f"no net is labelled {DUMMY_NET}, so no unit can be a dummy")
     channels = (layers["gatpoly"] & layers["activ"] & layers["psd"]).inside(layers["nwell"])
     if channels.is_empty():
         raise Rejected("no pmos channel (GatPoly AND Activ AND pSD inside NWell), so no units")
@@ -193,15 +238,149 @@ def _units(layout, top, extractor, layers, names) -> list[Unit]:
     for group in groups.values():
         area, moment_x, moment_y = group["moments"]
         position = (moment_x / area * layout.dbu, moment_y / area * layout.dbu)
-        units.append(Unit(tuple(sorted(group["plates"])), position))
+        plates = tuple(sorted(group["plates"]))
+        units.append(Unit(plates, position, plates == (DUMMY_NET,)))
+    return units
+
+
+# ==============================================================================
+# transistor units
+# ==============================================================================
+@dataclass
+class _Channel:
+    kind: str                       # nmos or pmos
+    where: str
+    position: tuple[float, float]   # um
+    sides: tuple[int, int]          # diffusion nets by cluster id
+    labels: tuple[str | None, str | None]
+    gate: str | None
+
+    def describe(self) -> str:
+        return f"the {self.kind} channel at {self.where}"
+
+
+def _label(names: dict[int, set[str]], cluster: int, what: str) -> str | None:
+    labels = names.get(cluster, set())
+    if len(labels) > 1:
+        raise Rejected(f"{what} is on a net with {len(labels)} labels ({', '.join(sorted(labels))})")
+    return next(iter(labels), None)
+
+
+def _diffusion_nets(polygon: kdb.Polygon, extractor, layers) -> list:
+    """Nets of the diffusion one database unit outside each channel edge that borders it."""
+    nets = []
+    for edge in polygon.each_edge():
+        if edge.length() < 2:
+            continue
+        middle = kdb.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+        step_x = (edge.dy() > 0) - (edge.dy() < 0)
+        step_y = (edge.dx() < 0) - (edge.dx() > 0)
+        outside = kdb.Point(middle.x + step_x, middle.y + step_y)
+        if polygon.inside(outside):
+            outside = kdb.Point(middle.x - step_x, middle.y - step_y)
+        net = extractor.probe_net(layers["diff"], outside)
+        if net is not None:
+            nets.append(net)
+    return nets
+
+
+def _channels(layout, extractor, layers, names) -> list[_Channel]:
+    every = layers["gatpoly"] & layers["activ"]
+    if every.is_empty():
+        raise Rejected("no channel (GatPoly AND Activ), so no units")
+    kinds = {
+        "nmos": every.outside(layers["nwell"]).not_overlapping(layers["psd"]),
+        "pmos": every.inside(layers["nwell"]).inside(layers["psd"]),
+    }
+    stray = every - kinds["nmos"] - kinds["pmos"]
+    if not stray.is_empty():
+        polygon = next(iter(stray.each()))
+        where = _point(_inner_point(polygon), layout.dbu)
+        raise Rejected(f"the channel at {where} is neither an nmos outside NWell and pSD "
+                       f"nor a pmos inside NWell and pSD")
+
+    channels = []
+    for kind, region in kinds.items():
+        for polygon in region.each():
+            point = _inner_point(polygon)
+            where = _point(point, layout.dbu)
+            gate = extractor.probe_net(layers["gatpoly"], point)
+            sides = _diffusion_nets(polygon, extractor, layers)
+            if gate is None:
+                raise Rejected(f"the {kind} channel at {where} has no gate net")
+            if len(sides) != 2:
+                raise Rejected(f"the {kind} channel at {where} borders diffusion on {_plural(len(sides), 'edge')}, not 2")
+            what = f"the {kind} channel at {where}"
+            clusters = (sides[0].cluster_id, sides[1].cluster_id)
+            channels.append(_Channel(
+                kind, where, _centroid(polygon, layout.dbu), clusters,
+                (_label(names, clusters[0], f"a diffusion of {what}"), _label(names, clusters[1], f"a diffusion of {what}")),
+                _label(names, gate.cluster_id, f"the gate of {what}"),
+            ))
+    return channels
+
+
+def _drain(channel: _Channel) -> str | None:
+    """The drain label of a channel, or None when neither side carries one."""
+    drains = sorted({label for label in channel.labels if label and label not in RAILS + SOURCES})
+    if len(drains) > 1:
+        raise Rejected(f"{channel.describe()} has labelled drains on both sides ({', '.join(drains)}), "
+                       f"so its key is ambiguous")
+    return drains[0] if drains else None
+
+
+def _stacked_drain(channel: _Channel, node: int, channels: list[_Channel]) -> str:
+    """The drain reached through the devices whose other diffusion is the internal node."""
+    reached = set()
+    for other in channels:
+        if other is channel or node not in other.sides or other.sides[0] == other.sides[1]:
+            continue
+        drain = _drain(other)
+        if drain is not None and other.labels[other.sides.index(node)] is None:
+            reached.add(drain)
+    if not reached:
+        raise Rejected(f"{channel.describe()} has an unlabelled drain that reaches no labelled drain "
+                       f"through a stacked device")
+    if len(reached) > 1:
+        raise Rejected(f"{channel.describe()} has an unlabelled drain that reaches {len(reached)} drains "
+                       f"({', '.join(sorted(reached))}), so its key is ambiguous")
+    return reached.pop()
+
+
+def _transistor_units(layout, extractor, layers, names) -> list[Unit]:
+    if not any(labels & set(RAILS) for labels in names.values()):
+        raise Rejected(f"no net is labelled {', '.join(RAILS[:-1])} or {RAILS[-1]}, so no unit can be a dummy")
+    channels = _channels(layout, extractor, layers, names)
+
+    units = []
+    for channel in channels:
+        terminals = (*channel.labels, channel.gate)
+        if all(label in RAILS for label in terminals):
+            units.append(Unit(tuple(sorted(set(terminals))), channel.position, True))
+            continue
+
+        drain = _drain(channel)
+        if drain is None:
+            internal = [cluster for cluster, label in zip(channel.sides, channel.labels) if label is None]
+            if not internal:
+                sides = " and ".join(label for label in channel.labels)
+                raise Rejected(f"{channel.describe()} has no drain net (its diffusions are on {sides}) "
+                               f"and its gate is on {channel.gate or 'an unlabelled net'}, so it is no dummy")
+            if len(internal) == 2:
+                raise Rejected(f"{channel.describe()} has no labelled diffusion on either side, so its key is ambiguous")
+            drain = _stacked_drain(channel, internal[0], channels)
+        units.append(Unit((drain,), channel.position, False))
     return units
 
 
 # ==============================================================================
 # grid
 # ==============================================================================
-def _axis(values: list[float], axis: str) -> tuple[float, float, int]:
-    """First column (or row), grid step and count of columns on one axis."""
+def _axis(values: list[float], axis: str, single: bool = False) -> tuple[float, float, int]:
+    """First column (or row), grid step and count of columns on one axis.
+
+    A single column is refused unless single is set, and its step is then 0.
+    """
     ordered = sorted(values)
     groups = [[ordered[0]]]
     for value in ordered[1:]:
@@ -211,6 +390,8 @@ def _axis(values: list[float], axis: str) -> tuple[float, float, int]:
             groups[-1].append(value)
     centres = [sum(group) / len(group) for group in groups]
     if len(centres) < 2:
+        if single:
+            return centres[0], 0.0, 1
         raise Rejected(f"every unit lies at one {axis} position, so there is no grid step")
 
     step = (centres[-1] - centres[0]) / (len(centres) - 1)
@@ -221,15 +402,19 @@ def _axis(values: list[float], axis: str) -> tuple[float, float, int]:
     return centres[0], step, len(centres)
 
 
-def _edge_problems(units: list[Unit], origin, step, slots) -> list[str]:
+def _slot(value: float, origin: float, step: float) -> int:
+    return round((value - origin) / step) if step else 0
+
+
+def _edge_problems(units: list[Unit], origin, step, slots, rows_are_edge: bool) -> list[str]:
     placed: dict[tuple[int, int], Unit] = {}
     for unit in units:
-        slot = tuple(round((unit.position[axis] - origin[axis]) / step[axis]) for axis in (0, 1))
+        slot = tuple(_slot(unit.position[axis], origin[axis], step[axis]) for axis in (0, 1))
         placed[slot] = unit
 
     columns, rows = slots
     edge = sorted({(column, row) for column in range(columns) for row in range(rows)
-                   if column in (0, columns - 1) or row in (0, rows - 1)},
+                   if column in (0, columns - 1) or (rows_are_edge and row in (0, rows - 1))},
                   key=lambda slot: (slot[1], slot[0]))
     empty = [slot for slot in edge if slot not in placed]
     active = [slot for slot in edge if slot in placed and not placed[slot].dummy]
@@ -250,7 +435,7 @@ def _edge_problems(units: list[Unit], origin, step, slots) -> list[str]:
 # ==============================================================================
 # check
 # ==============================================================================
-def _judge(layout: kdb.Layout, top: kdb.Cell) -> Result:
+def _judge(layout: kdb.Layout, top: kdb.Cell, transistors: bool) -> Result:
     extractor, layers = gds.connectivity(layout, top)
     try:
         names = gds.net_labels(layout, top, extractor, layers)
@@ -258,49 +443,51 @@ def _judge(layout: kdb.Layout, top: kdb.Cell) -> Result:
         raise Rejected(str(error)) from None
     if not names:
         raise Rejected("no net labels on the pin or text layers of Metal1 to Metal4")
-    if not any(DUMMY_NET in labels for labels in names.values()):
-        raise Rejected(f"no net is labelled {DUMMY_NET}, so no unit can be a dummy")
-    units = _units(layout, top, extractor, layers, names)
+    find = _transistor_units if transistors else _capacitor_units
+    units = find(layout, extractor, layers, names)
     active = [unit for unit in units if not unit.dummy]
     if not active:
         raise Rejected(f"all {len(units)} units are dummies")
 
     x_origin, x_step, columns = _axis([unit.position[0] for unit in units], "x")
-    y_origin, y_step, rows = _axis([unit.position[1] for unit in units], "y")
+    y_origin, y_step, rows = _axis([unit.position[1] for unit in units], "y", single=transistors)
     step = (x_step, y_step)
-    problems = _edge_problems(units, (x_origin, y_origin), step, (columns, rows))
+    problems = _edge_problems(units, (x_origin, y_origin), step, (columns, rows), rows_are_edge=not transistors)
 
-    # capacitors against the common centroid
+    # groups against the common centroid
     common = (x_origin + (columns - 1) / 2 * x_step, y_origin + (rows - 1) / 2 * y_step)
-    capacitors = []
+    groups = []
     for key in sorted({unit.key for unit in active}):
         members = [unit for unit in active if unit.key == key]
         centroid = tuple(sum(unit.position[axis] for unit in members) / len(members) for axis in (0, 1))
-        offset = tuple(round((centroid[axis] - common[axis]) / step[axis], DIGITS) + 0.0 for axis in (0, 1))
-        capacitors.append(Capacitor(members[0].name, len(members),
-                                    tuple(round(value, 4) for value in centroid), offset))
-    outside = [capacitor for capacitor in capacitors if capacitor.worst > LIMIT]
+        offset = tuple(round((centroid[axis] - common[axis]) / step[axis], DIGITS) + 0.0 if step[axis] else 0.0
+                       for axis in (0, 1))
+        groups.append(Group(members[0].name, len(members), tuple(round(value, 4) for value in centroid), offset))
+    outside = [group for group in groups if group.worst > LIMIT]
     if outside:
-        worst = max(outside, key=lambda capacitor: capacitor.worst)
+        worst = max(outside, key=lambda group: group.worst)
         axis = "x" if abs(worst.offset[0]) >= abs(worst.offset[1]) else "y"
         problems.append(f"{worst.name} lies {worst.worst:.4f} steps off the common centroid in {axis}, "
                         f"more than one grid step{_more(len(outside) - 1)}")
 
     return Result(not problems, "; ".join(problems), top.name, len(units), len(units) - len(active),
-                  (columns, rows), (round(x_step, 4), round(y_step, 4)), tuple(capacitors))
+                  (columns, rows), (round(x_step, 4), round(y_step, 4)), tuple(groups), transistors)
 
 
-def check(path) -> Result:
-    """Check one GDS file and return the verdict with its capacitors."""
+def check(path, transistors: bool = False) -> Result:
+    """Check one GDS file and return the verdict with its groups of units.
+
+    Capacitor arrays are judged unless transistors is set.
+    """
     layout, top, problem = gds.judged_top(Path(path))
     if problem:
-        return Result(False, problem, top.name if top else "")
+        return Result(False, problem, top.name if top else "", transistors=transistors)
 
     top.flatten(-1, True)
     try:
-        return _judge(layout, top)
+        return _judge(layout, top, transistors)
     except Rejected as error:
-        return Result(False, str(error), top.name)
+        return Result(False, str(error), top.name, transistors=transistors)
 
 
 # ==============================================================================
@@ -308,22 +495,23 @@ def check(path) -> Result:
 # ==============================================================================
 def report(path, result: Result) -> str:
     """Return the printed lines for one file, verdict last."""
+    noun = "drain net" if result.transistors else "capacitor"
     lines = []
-    if result.capacitors:
+    if result.groups:
         columns, rows = result.slots
-        lines.append(f"{path}: top cell {result.top}, {columns} x {rows} slots, "
-                     f"step {result.step[0]:g} x {result.step[1]:g} um, "
-                     f"{result.units} units, {result.dummies} dummies")
-    for capacitor in result.capacitors:
-        x, y = capacitor.centroid
-        dx, dy = capacitor.offset
-        lines.append(f"  {capacitor.name}: {_plural(capacitor.units, 'unit')}, centroid ({x:g}, {y:g}) um, "
+        step = f"{result.step[0]:g} x {result.step[1]:g} um" if rows > 1 else f"{result.step[0]:g} um"
+        lines.append(f"{path}: top cell {result.top}, {columns} x {rows} slots, step {step}, "
+                     f"{_plural(result.units, 'unit')}, {_plural(result.dummies, 'dummy', 'dummies')}")
+    for group in result.groups:
+        x, y = group.centroid
+        dx, dy = group.offset
+        lines.append(f"  {group.name}: {_plural(group.units, 'unit')}, centroid ({x:g}, {y:g}) um, "
                      f"offset ({dx:+.4f}, {dy:+.4f}) steps")
     worst = result.worst
     if worst is not None:
         lines.append(f"  worst offset {worst.worst:.4f} steps, {worst.name}")
     if result.passed:
-        lines.append(f"centroid check: PASS {path}: {_plural(len(result.capacitors), 'capacitor')}, "
+        lines.append(f"centroid check: PASS {path}: {_plural(len(result.groups), noun)}, "
                      f"worst offset {worst.worst:.4f} steps")
     else:
         lines.append(f"centroid check: FAIL {path}: {result.reason}")
@@ -334,10 +522,11 @@ def main(argv: list[str] | None = None) -> int:
     return gds.run_files(
         argv,
         "python -m sauce.checks.centroid",
-        "Fail unless every capacitor of an array shares one centroid and the edge is all dummies.",
+        "Fail unless every group of units of an array shares one centroid and the edge is all dummies.",
         check,
         report,
         functools.partial(Result, False),
+        flags={"--transistors": "judge transistor arrays, units keyed by drain net"},
     )
 
 

@@ -89,16 +89,22 @@ def judged_top(path: Path) -> tuple[kdb.Layout | None, kdb.Cell | None, str]:
     return layout, top, ""
 
 
-def run_files(argv, prog: str, description: str, check, report, failure) -> int:
-    """Check every GDS file named in argv, print each report, 1 if any fails."""
+def run_files(argv, prog: str, description: str, check, report, failure, flags=None) -> int:
+    """Check every GDS file named in argv, print each report, 1 if any fails.
+
+    Each of flags (option and help) is handed to check as a keyword, true when given.
+    """
     parser = argparse.ArgumentParser(prog=prog, description=description)
+    for option, text in (flags or {}).items():
+        parser.add_argument(option, action="store_true", help=text)
     parser.add_argument("files", nargs="+", metavar="FILE", help="GDS file")
     arguments = parser.parse_args(argv)
+    options = {name: value for name, value in vars(arguments).items() if name != "files"}
 
     failed = 0
     for path in arguments.files:
         try:
-            result = check(path)
+            result = check(path, **options)
         except Exception as error:  # a crash is a fail, never a skip
             result = failure(f"check crashed ({type(error).__name__}: {error})")
         print(report(path, result))

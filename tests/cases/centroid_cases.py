@@ -1,5 +1,5 @@
 # ==============================================================================
-# tests/cases/centroid_cases.py    synthetic capacitor arrays for the centroid check
+# tests/cases/centroid_cases.py    synthetic arrays for the centroid check
 # ==============================================================================
 """Draw the centroid check's test arrays with klayout.db.
 
@@ -10,6 +10,13 @@ Every unit draws only what the check reads. It has two pmos channels, each in
 its own NWell with a contacted n-tap and a well label, gates joined on Metal2
 (node A), and an nmos switch whose drain is on node A. The unit's gate-area
 centroid is at (6.0, 2.2) um from its slot's corner. All values are in um.
+
+A transistor array is drawn by draw_transistors from a map of the same form,
+each token a unit named in TRANSISTOR_UNITS or in the case's own units: its
+left diffusion, gate and right diffusion nets, a net starting with ~ being
+internal and unlabelled. Every unit is one finger with its own Activ, its
+terminals strapped on Metal1 to Metal2 buses of its row, and every net's buses
+joined by one Metal3 riser left of the array, where its label sits.
 """
 
 from pathlib import Path
@@ -318,6 +325,191 @@ def tile(unit_gds, path, rows, gap=1.0):
     return path
 
 
+# ==============================================================================
+# transistor arrays
+# ==============================================================================
+FINGER_PITCH = 2.0
+BUS_PITCH = 0.6
+
+# token: left diffusion, gate, right diffusion
+TRANSISTOR_UNITS = {
+    "A": ("S", "INP", "DP"),
+    "a": ("DP", "INP", "S"),
+    "B": ("S", "INN", "DN"),
+    "b": ("DN", "INN", "S"),
+    "R": ("VSS", "IN", "IN"),
+    "1": ("VSS", "IN", "OUT1"),
+    "2": ("OUT2", "IN", "VSS"),
+    "O": ("VSS", "IN", "OUT"),
+}
+
+# cascode mirror: bottom devices under their cascodes, one internal node per output
+CASCODE = {
+    "m": ("VSS", "IN", "~1"),
+    "c": ("~1", "CASC", "OUT"),
+    "M": ("VSS", "IN", "~R"),
+    "C": ("~R", "CASC", "IN"),
+}
+
+
+def _unswapped(fingers: int) -> list[str]:
+    """A cross-quad whose second row repeats the first."""
+    row = " ".join(("A", "B", "B", "A")[index % 4] for index in range(fingers))
+    return [f"D {row} D"] * 2
+
+
+TRANSISTOR_CASES: dict[str, dict] = {
+    "pair_abba":                {"rows": ["D A b B a D"]},
+    "pair_abba_pmos":           {"rows": ["D A b B a D"], "kind": "pmos", "rail": "WELL"},
+    "pair_aabb":                {"rows": ["D A a B b D"]},
+    "pair_cross_quad":          {"rows": ["D A B B A D", "D B A A B D"]},
+    "pair_cross_quad_6":        {"rows": ["D A B B A A B D", "D B A A B B A D"]},
+    "pair_unswapped":           {"rows": _unswapped(6)},
+    "pair_no_end_dummy":        {"rows": ["D A B B A"]},
+    "pair_no_end_dummy_row2":   {"rows": ["D A B B A D", "D B A A B ."]},
+    "pair_reversed":            {"rows": ["D A B B A D", "D B A A B D"], "reverse": True},
+    "mirror_row":               {"rows": ["D 2 2 1 R 1 2 2 D"]},
+    "mirror_one_side":          {"rows": ["D D D R O O O O D"]},
+    "mirror_limit":             {"rows": ["D D R O O D"]},
+    "mirror_past":              {"rows": ["D D R O O D"], "nudge": {(4, 0): (0.004, 0.0)}},
+    "mirror_inside":            {"rows": ["D D R O O D"], "nudge": {(4, 0): (-0.004, 0.0)}},
+    "mirror_uneven":            {"rows": ["D D R O O D"], "nudge": {(4, 0): (0.3, 0.0)}},
+    "outputs_off_a":            {"rows": ["D 2 2 2 2 R 1 1 D"]},
+    "outputs_off_b":            {"rows": ["D 2 2 2 2 R 1 1 D"], "swap": ("OUT1", "OUT2"), "reverse": True},
+    "outputs_in_a":             {"rows": ["D 2 2 1 R 2 1 2 D"]},
+    "outputs_in_b":             {"rows": ["D 2 2 1 R 2 1 2 D"], "swap": ("OUT1", "OUT2"), "reverse": True},
+    "cascode":                  {"rows": ["D c C c D", "D m M m D"], "units": CASCODE},
+    "cascode_one_side":         {"rows": ["D D D C c c c c D", "D D D M m m m m D"], "units": CASCODE},
+    "cascode_two_drains":       {"rows": ["D c C d D", "D m M m D"],
+                                 "units": {**CASCODE, "d": ("~1", "CASC", "OUT2")}},
+    "cascode_no_top":           {"rows": ["D m M m D"], "units": CASCODE},
+    "drains_both_sides":        {"rows": ["D A X B a D"], "units": {"X": ("DP", "INP", "DN")}},
+    "both_sides_internal":      {"rows": ["D A X B a D"], "units": {"X": ("~1", "INP", "~2")}},
+    "no_drain":                 {"rows": ["D A X B a D"], "units": {"X": ("S", "INP", "VSS")}},
+    "net_two_labels":           {"rows": ["D A b B a D"], "extra_labels": {"DP": "DN"}},
+    "pair_no_labels":           {"rows": ["D A b B a D"], "labels": False},
+    "no_rail_label":            {"rows": ["D A b B a D"], "rail": "GND"},
+    "row_all_dummies":          {"rows": ["D D D"]},
+    "no_channels":              {"rows": ["D A b B a D"], "channels": False},
+    "stray_channel":            {"rows": ["D A b B a D"], "kind": "pmos", "rail": "WELL", "well": False},
+    "one_diffusion_edge":       {"rows": ["D A b B a D"], "stubs": {(2, 0)}},
+    "pair_label_off_metal":     {"rows": ["D A b B a D"], "stray_label": True},
+}
+
+
+def _device(canvas, kind, channels, stub):
+    # finger of W 1.0 and L 0.2, channel centred at (1.0, 0.5); a stub ends the Activ under the gate
+    canvas.box(LAYER.ACTIV, 0.2, 0.0, 1.1 if stub else 1.8, 1.0)
+    if channels:
+        canvas.box(LAYER.GATPOLY, 0.9, -0.6, 1.1, 1.2)
+    canvas.box(LAYER.GATPOLY, 0.8, -0.6, 1.2, -0.2)
+    if kind == "pmos":
+        canvas.box(LAYER.PSD, 0.1, -0.1, 1.9, 1.1)
+    for x in (0.5, 1.5):
+        canvas.square(LAYER.CONT, x, 0.5, 0.16)
+    canvas.square(LAYER.CONT, 1.0, -0.4, 0.16)
+
+
+def _strap(canvas, x, y_from, y_to):
+    low, high = min(y_from, y_to), max(y_from, y_to)
+    canvas.box(LAYER.METAL1, x - 0.1, low - 0.1, x + 0.1, high + 0.1)
+    canvas.square(LAYER.VIA1, x, y_to, 0.14)
+
+
+def draw_transistors(
+    path,
+    rows,
+    units=None,
+    kind="nmos",
+    rail="VSS",
+    nudge=None,
+    reverse=False,
+    swap=None,
+    labels=True,
+    channels=True,
+    well=True,
+    stubs=(),
+    extra_labels=None,
+    stray_label=False,
+):
+    """Write one transistor array to path and return the path. Slots are (column, row from the top)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("transistor_array")
+    canvas = _Canvas(layout, top)
+    known = {**TRANSISTOR_UNITS, **(units or {})}
+    nudge = nudge or {}
+    extra_labels = extra_labels or {}
+    rename = {"VSS": rail}
+    if swap:
+        rename.update({swap[0]: swap[1], swap[1]: swap[0]})
+
+    grid = [line.split() for line in rows]
+    terminals = {}
+    for row, line in enumerate(grid):
+        for column, token in enumerate(line):
+            if token == ".":
+                continue
+            nets = (rail, rail, rail) if token == "D" else known[token]
+            terminals[(column, row)] = tuple(rename.get(net, net) for net in nets)
+
+    # buses: diffusion nets above each row, gate nets below, one level per net
+    levels = []
+    for row in range(len(grid)):
+        above = sorted({nets[side] for (_, where), nets in terminals.items() if where == row for side in (0, 2)})
+        below = sorted({nets[1] for (_, where), nets in terminals.items() if where == row})
+        levels.append(({net: index for index, net in enumerate(above)}, {net: index for index, net in enumerate(below)}))
+    height = max(2.0 + BUS_PITCH * (len(above) + len(below)) for above, below in levels) + 1.0
+    base = [(len(grid) - 1 - row) * height for row in range(len(grid))]
+    width = max(len(line) for line in grid) * FINGER_PITCH
+
+    def bus_y(row, net, gate):
+        above, below = levels[row]
+        return base[row] - 1.0 - BUS_PITCH * below[net] if gate else base[row] + 1.6 + BUS_PITCH * above[net]
+
+    slots = sorted(terminals)
+    if reverse:
+        slots.reverse()
+    for column, row in slots:
+        shift = nudge.get((column, row), (0.0, 0.0))
+        canvas.origin = (column * FINGER_PITCH + shift[0], base[row] + shift[1])
+        left, gate, right = terminals[(column, row)]
+        _device(canvas, kind, channels, (column, row) in stubs)
+        _strap(canvas, 0.5, 0.5, bus_y(row, left, False) - base[row])
+        _strap(canvas, 1.5, 0.5, bus_y(row, right, False) - base[row])
+        _strap(canvas, 1.0, -0.4, bus_y(row, gate, True) - base[row])
+
+    # buses, risers and labels
+    canvas.origin = (0.0, 0.0)
+    nets = sorted({net for nets in terminals.values() for net in nets})
+    for index, net in enumerate(nets):
+        x = -1.0 - BUS_PITCH * index
+        heights = sorted(bus_y(row, net, gate) for row in range(len(grid)) for gate in (False, True)
+                         if net in levels[row][1 if gate else 0])
+        for y in heights:
+            canvas.box(LAYER.METAL2, x - 0.2, y - 0.15, width, y + 0.15)
+            canvas.square(LAYER.VIA2, x, y, 0.14)
+        canvas.box(LAYER.METAL3, x - 0.15, heights[0] - 0.15, x + 0.15, heights[-1] + 0.15)
+        if labels and not net.startswith("~"):
+            canvas.label(LAYER.METAL3_PIN, net, x, heights[0])
+            if net in extra_labels:
+                canvas.label(LAYER.METAL3_TEXT, extra_labels[net], x, heights[-1])
+
+    if kind == "pmos" and well:
+        canvas.box(LAYER.NWELL, -0.5, min(base) - 0.3, width + 0.5, max(base) + 1.3)
+    if stray_label:
+        canvas.label(LAYER.METAL1_TEXT, "DP", -20.0, -20.0)
+
+    path = Path(path)
+    layout.write(str(path))
+    return path
+
+
+def write_transistors(name, folder) -> Path:
+    """Write the named transistor case into folder and return its path."""
+    return draw_transistors(Path(folder) / f"{name}.gds", **TRANSISTOR_CASES[name])
+
+
 def write(name, folder) -> Path:
     """Write the named case into folder and return its path."""
     return draw(Path(folder) / f"{name}.gds", **CASES[name])
@@ -329,5 +521,5 @@ if __name__ == "__main__":
     # python tests/cases/centroid_cases.py FOLDER [CASE ...], every case by default
     folder = Path(sys.argv[1])
     folder.mkdir(parents=True, exist_ok=True)
-    for name in sys.argv[2:] or CASES:
-        print(write(name, folder))
+    for name in sys.argv[2:] or [*CASES, *TRANSISTOR_CASES]:
+        print(write(name, folder) if name in CASES else write_transistors(name, folder))
