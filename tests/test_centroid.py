@@ -2,6 +2,7 @@
 # tests/test_centroid.py           centroid check on synthetic arrays
 # ==============================================================================
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -353,7 +354,28 @@ def test_a_row_groups_within_five_nanometres(tmp_path, shift, passed):
     result = check(path, transistors=True)
     assert result.passed == passed, result.reason
     if not passed:
-        assert result.reason == "the edge slot at column 0 row 1 holds no unit (1 more)"
+        assert result.reason == "the row at y 0.506 um holds one unit, so it has no x step"
+
+
+def test_a_row_set_aside_is_taken_back(tmp_path):
+    good = cases.write_transistors("cascode_shifted", tmp_path)
+    result = check(good, transistors=True)
+    assert result.passed, result.reason
+    assert result.shifts == ((7.7, 0.25),)
+    assert drains(result) == {"IN": (2, (0.0, 0.0)), "OUT": (4, (0.0, 0.0))}
+    assert report(good, result).splitlines()[1] == "  row at y 7.7 um sits +0.25 um aside in x, taken back"
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("cascode_shifted_one_side", "OUT lies 1.5000 steps off the common centroid in x"),
+    ("cascode_half_step", "the row at y 7.7 um sits half a step aside"),
+    ("cascode_whole_step", "the edge slot at column 5 row 0 holds no unit (1 more)"),
+    ("cascode_wider_row", "the rows have different x steps (2, 2.01 um)"),
+])
+def test_a_row_set_aside_hides_nothing(tmp_path, name, reason):
+    result = judge(name, tmp_path)
+    assert not result.passed
+    assert result.reason.startswith(reason)
 
 
 @pytest.mark.parametrize("kind", ["missing", "noise", "truncated", "empty_top"])
@@ -449,3 +471,20 @@ def test_pair_rows_pass(tmp_path, fingers, dummies):
 def test_mirror_rows_pass(tmp_path, outputs):
     result = check(draw_pattern([mirror_row(outputs, 1)], tmp_path / "mirror.gds"), transistors=True)
     assert result.passed, result.reason
+
+
+def test_pair_fault_is_caught(tmp_path):
+    # the planted fault applied to a copy of patterns.py, judged on its rows
+    source = Path(__file__).parents[1] / "sauce" / "primitives" / "patterns.py"
+    copy = tmp_path / "sauce" / "primitives" / "patterns.py"
+    copy.parent.mkdir(parents=True)
+    copy.write_text(source.read_text())
+    patch = Path(__file__).parent / "faults" / "pair_sides_together.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+
+    spec = importlib.util.spec_from_file_location("patched_patterns", copy)
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    result = check(draw_pattern(patched.pair_rows(4, 1), tmp_path / "pair.gds"), transistors=True)
+    assert not result.passed
+    assert result.reason.startswith("DN lies 2.0000 steps off the common centroid")

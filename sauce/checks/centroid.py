@@ -58,6 +58,14 @@ of a single column, fails rather than having its step guessed. A capacitor
 array of a single row fails too. A transistor array may be a single row, and
 every unit then lies on the common centroid in y.
 
+A transistor array's rows are found first, and every row must hold two units
+or more and have the same x step as the others. A row may sit a fraction of a
+step aside from the lowest row, as a short cascode finger aligned to one edge
+of the longer finger below it does. Its positions are taken back by that
+fraction before the grid is found, and the report names the row and its
+shift, so centroids are given after the shift. A row half a step aside fails,
+because its columns match none of the others.
+
 The common centroid is the centre of the placement grid, the point about which
 a common-centroid array is symmetric. The mean of the active units would not
 serve, because a capacitor with an odd count pairs its lone unit with a dummy
@@ -128,6 +136,7 @@ class Result:
     step: tuple[float, float] = (0.0, 0.0)  # um, 0 in y for a single row
     groups: tuple[Group, ...] = ()
     transistors: bool = False
+    shifts: tuple[tuple[float, float], ...] = ()    # um, y of a row and its shift in x
 
     @property
     def worst(self) -> Group | None:
@@ -406,6 +415,48 @@ def _slot(value: float, origin: float, step: float) -> int:
     return round((value - origin) / step) if step else 0
 
 
+def _rows(units: list[Unit]) -> list[list[Unit]]:
+    ordered = sorted(units, key=lambda unit: unit.position[1])
+    rows = [[ordered[0]]]
+    for unit in ordered[1:]:
+        if unit.position[1] - rows[-1][0].position[1] > TOLERANCE:
+            rows.append([unit])
+        else:
+            rows[-1].append(unit)
+    return rows
+
+
+def _aligned(units: list[Unit]) -> tuple[list[Unit], tuple[tuple[float, float], ...]]:
+    """Units with each row taken back by the fraction of a step it sits aside.
+
+    Returns the moved units and the (y, shift) of every row that was moved, in um.
+    """
+    rows = _rows(units)
+    for row in rows:
+        if len(row) < 2:
+            raise Rejected(f"the row at y {row[0].position[1]:g} um holds one unit, so it has no x step")
+    grids = [_axis([unit.position[0] for unit in row], "x") for row in rows]
+    steps = [step for _, step, _ in grids]
+    if max(steps) - min(steps) > TOLERANCE:
+        listed = ", ".join(f"{step:.4g}" for step in steps)
+        raise Rejected(f"the rows have different x steps ({listed} um), so they share no grid")
+
+    step = steps[0]
+    reference = grids[0][0]
+    moved, shifts = [], []
+    for row, (origin, _, _) in zip(rows, grids):
+        shift = (origin - reference + step / 2) % step - step / 2
+        y = row[0].position[1]
+        if abs(abs(shift) - step / 2) <= TOLERANCE:
+            raise Rejected(f"the row at y {y:g} um sits half a step aside, so its columns match none of the others")
+        if abs(shift) <= TOLERANCE:
+            shift = 0.0
+        else:
+            shifts.append((round(y, 4), round(shift, 4)))
+        moved += [Unit(unit.key, (unit.position[0] - shift, unit.position[1]), unit.dummy) for unit in row]
+    return moved, tuple(shifts)
+
+
 def _edge_problems(units: list[Unit], origin, step, slots, rows_are_edge: bool) -> list[str]:
     placed: dict[tuple[int, int], Unit] = {}
     for unit in units:
@@ -449,6 +500,11 @@ def _judge(layout: kdb.Layout, top: kdb.Cell, transistors: bool) -> Result:
     if not active:
         raise Rejected(f"all {len(units)} units are dummies")
 
+    shifts: tuple[tuple[float, float], ...] = ()
+    if transistors:
+        units, shifts = _aligned(units)
+        active = [unit for unit in units if not unit.dummy]
+
     x_origin, x_step, columns = _axis([unit.position[0] for unit in units], "x")
     y_origin, y_step, rows = _axis([unit.position[1] for unit in units], "y", single=transistors)
     step = (x_step, y_step)
@@ -471,7 +527,7 @@ def _judge(layout: kdb.Layout, top: kdb.Cell, transistors: bool) -> Result:
                         f"more than one grid step{_more(len(outside) - 1)}")
 
     return Result(not problems, "; ".join(problems), top.name, len(units), len(units) - len(active),
-                  (columns, rows), (round(x_step, 4), round(y_step, 4)), tuple(groups), transistors)
+                  (columns, rows), (round(x_step, 4), round(y_step, 4)), tuple(groups), transistors, shifts)
 
 
 def check(path, transistors: bool = False) -> Result:
@@ -502,6 +558,8 @@ def report(path, result: Result) -> str:
         step = f"{result.step[0]:g} x {result.step[1]:g} um" if rows > 1 else f"{result.step[0]:g} um"
         lines.append(f"{path}: top cell {result.top}, {columns} x {rows} slots, step {step}, "
                      f"{_plural(result.units, 'unit')}, {_plural(result.dummies, 'dummy', 'dummies')}")
+    for y, shift in result.shifts:
+        lines.append(f"  row at y {y:g} um sits {shift:+g} um aside in x, taken back")
     for group in result.groups:
         x, y = group.centroid
         dx, dy = group.offset

@@ -352,6 +352,11 @@ CASCODE = {
 }
 
 
+def _aside(columns: int, shift: float) -> dict:
+    """Every slot of the top row moved right by shift, as a short cascode aligned to one edge."""
+    return {(column, 0): (shift, 0.0) for column in range(columns)}
+
+
 def _unswapped(fingers: int) -> list[str]:
     """A cross-quad whose second row repeats the first."""
     row = " ".join(("A", "B", "B", "A")[index % 4] for index in range(fingers))
@@ -380,6 +385,13 @@ TRANSISTOR_CASES: dict[str, dict] = {
     "outputs_in_b":             {"rows": ["D 2 2 1 R 2 1 2 D"], "swap": ("OUT1", "OUT2"), "reverse": True},
     "cascode":                  {"rows": ["D c C c D", "D m M m D"], "units": CASCODE},
     "cascode_one_side":         {"rows": ["D D D C c c c c D", "D D D M m m m m D"], "units": CASCODE},
+    "cascode_shifted":          {"rows": ["D c C c D", "D m M m D"], "units": CASCODE, "nudge": _aside(5, 0.25)},
+    "cascode_shifted_one_side": {"rows": ["D D D C c c c c D", "D D D M m m m m D"], "units": CASCODE,
+                                 "nudge": _aside(9, 0.25)},
+    "cascode_half_step":        {"rows": ["D c C c D", "D m M m D"], "units": CASCODE, "nudge": _aside(5, 1.0)},
+    "cascode_whole_step":       {"rows": ["D c C c D", "D m M m D"], "units": CASCODE, "nudge": _aside(5, 2.0)},
+    "cascode_wider_row":        {"rows": ["D c C c D", "D m M m D"], "units": CASCODE,
+                                 "nudge": {(column, 0): (0.01 * column, 0.0) for column in range(5)}},
     "cascode_two_drains":       {"rows": ["D c C d D", "D m M m D"],
                                  "units": {**CASCODE, "d": ("~1", "CASC", "OUT2")}},
     "cascode_no_top":           {"rows": ["D m M m D"], "units": CASCODE},
@@ -487,7 +499,7 @@ def draw_transistors(
         heights = sorted(bus_y(row, net, gate) for row in range(len(grid)) for gate in (False, True)
                          if net in levels[row][1 if gate else 0])
         for y in heights:
-            canvas.box(LAYER.METAL2, x - 0.2, y - 0.15, width, y + 0.15)
+            canvas.box(LAYER.METAL2, x - 0.2, y - 0.15, width + 3.0, y + 0.15)
             canvas.square(LAYER.VIA2, x, y, 0.14)
         canvas.box(LAYER.METAL3, x - 0.15, heights[0] - 0.15, x + 0.15, heights[-1] + 0.15)
         if labels and not net.startswith("~"):
