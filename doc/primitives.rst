@@ -309,3 +309,51 @@ seventh of a step. In a 3 x 3 grid such as cap_array_124's, no swap of two
 units moves a centroid more than one step, so the check cannot catch a swap
 there. ``tests/test_centroid.py`` keeps that case as a listed miss, and the
 off_centroid fault is caught on cap_array_stage.
+
+The same check judges transistor arrays when it is called with
+``--transistors`` (``python -m sauce.checks.centroid --transistors FILE``).
+The mode is chosen by the caller and never guessed from the cell, so a
+capacitor array judged as a transistor array fails for want of a rail label,
+and a transistor array judged as a capacitor array fails for want of VCM. The
+terms of this mode are given in the table below. The grid, the one-step limit
+and the common centroid are those of the capacitor arrays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Definition
+   * - channel
+     - GatPoly AND Activ, either an nmos wholly outside NWell and pSD or a pmos wholly inside NWell and pSD; any other channel fails
+   * - unit
+     - one channel, placed at the centroid of its gate area, with the two diffusion nets found just outside its two edges that border Activ
+   * - rails and source
+     - VSS, VDD and WELL are rails, and S is the pair's shared source
+   * - key
+     - the drain net, the one labelled diffusion net that is neither a rail nor S
+   * - stacked unit
+     - a cascode mirror's bottom device, whose drain is an unlabelled internal node, takes the drain of the devices stacked on that node
+   * - dummy
+     - a unit whose diffusions and gate are all on rails
+   * - row
+     - units within 5 nm in y; every row holds two units or more and has the same x step
+   * - edge
+     - the outermost columns of every row
+
+A unit fails when its key is ambiguous: labelled drains on both sides, a net
+with two labels, no labelled diffusion on either side, a stack that reaches no
+labelled drain or two different ones, or no drain beside a gate that is not on
+a rail. The edge holds only the end columns because the rows of a pair, a
+cross-quad or a cascode all carry active units, with dummies at both ends of
+each row. A row may sit a fraction of a step aside from the lowest row, as the
+cascode fingers of current_mirror_casc do, being shorter and aligned to one
+edge of the bottom fingers. Such a row is taken back by that fraction before
+the grid is found, and the report names it. A row half a step aside fails.
+
+Two arrangements of the pair pass the one-step limit although they are not the
+intended pattern. AABB puts each side exactly one step off the centre, and a
+cross-quad whose second row repeats the first leaves each side a sixth of a
+step off at six fingers a side. ``tests/test_centroid.py`` keeps both as listed
+misses. The pair_sides_together fault places each side's fingers together in
+one row, which moves them two steps off at four fingers a side, and the check
+fails diff_pair_x4 and diff_pair_p_x4 on it.
