@@ -56,6 +56,8 @@ check-rings: venv
 # a glob that matches nothing is passed on as written and fails as a missing file
 check-centroid: venv
 	$(PY) -m sauce.checks.centroid build/gds/pcell/cap_array*.gds build/gds/gdstk/cap_array*.gds
+	$(PY) -m sauce.checks.centroid --transistors build/gds/pcell/diff_pair*.gds build/gds/gdstk/diff_pair*.gds \
+	  build/gds/pcell/current_mirror*.gds build/gds/gdstk/current_mirror*.gds
 
 kit-lvs: venv
 	$(PY) -m sauce.checks.kit_lvs --body pcell -j $(JOBS)

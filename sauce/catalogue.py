@@ -93,6 +93,11 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("current_mirror_p_casc", "current_mirror", {"device": "sg13_lv_pmos", "cascode": True}),
     Entry("current_mirror_p_x24", "current_mirror", {"device": "sg13_lv_pmos", "w": 2.0, "l": 2.0,
                                                       "outputs": (2, 4)}),
+    # the op-amp's first stage at 9.5 uA a unit: its 19 uA tail, 2 units at 0.2 to 0.3 V,
+    # and its cascode pmos load at 0.35 to 0.5 V below the supply (mirror bench)
+    Entry("current_mirror_tail", "current_mirror", {"w": 10.0, "l": 4.0, "outputs": (2,)}),
+    Entry("current_mirror_p_load", "current_mirror", {"device": "sg13_lv_pmos", "w": 10.0, "l": 1.0,
+                                                       "cascode": True}),
 )
 
 TRANSISTOR_ARRAYS: tuple[Entry, ...] = tuple(item for item in CATALOGUE if item.cell in ("diff_pair", "current_mirror"))

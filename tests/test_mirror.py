@@ -63,7 +63,7 @@ x24p_out2_a = 1.9095e-05
 
 
 def run_folder(tmp_path, log=LOG):
-    for form, (name, window) in mirror.FORMS.items():
+    for form, (name, window, _) in mirror.FORMS.items():
         heads, currents = sweep(knee(0.1), top=window.high + 0.05, middle=window.middle)
         write_sweep(tmp_path / name, heads, currents)
     (tmp_path / "run.log").write_text(log)

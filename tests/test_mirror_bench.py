@@ -33,16 +33,23 @@ let gds1_pcasc  = @n.xpcasc.xm1_1.nsg13_lv_pmos[gds]
 let gm2_pcasc   = @n.xpcasc.xc1_1.nsg13_lv_pmos[gm]
 let gmb2_pcasc  = @n.xpcasc.xc1_1.nsg13_lv_pmos[gmb]
 let gds2_pcasc  = @n.xpcasc.xc1_1.nsg13_lv_pmos[gds]
+let gds_tail    = @n.xtail.xm1_1.nsg13_lv_nmos[gds] + @n.xtail.xm1_2.nsg13_lv_nmos[gds]
+let gds1_load   = @n.xload.xm1_1.nsg13_lv_pmos[gds]
+let gm2_load    = @n.xload.xc1_1.nsg13_lv_pmos[gm]
+let gmb2_load   = @n.xload.xc1_1.nsg13_lv_pmos[gmb]
+let gds2_load   = @n.xload.xc1_1.nsg13_lv_pmos[gds]
 let out_ncasc_v = v(xncasc.n1) - @n.xncasc.xm1_1.nsg13_lv_nmos[vdss]
 let ref_ncasc_v = v(xncasc.nr) - @n.xncasc.xmr_1.nsg13_lv_nmos[vdss]
 let out_pcasc_v = v(vdd) - v(xpcasc.n1) - @n.xpcasc.xm1_1.nsg13_lv_pmos[vdss]
 let ref_pcasc_v = v(vdd) - v(xpcasc.nr) - @n.xpcasc.xmr_1.nsg13_lv_pmos[vdss]
 print gds_n gds_p gds1_ncasc gm2_ncasc gmb2_ncasc gds2_ncasc
 print gds1_pcasc gm2_pcasc gmb2_pcasc gds2_pcasc
+print gds_tail gds1_load gm2_load gmb2_load gds2_load
 print out_ncasc_v ref_ncasc_v out_pcasc_v ref_pcasc_v
 """
 OPERATING = ("gds_n", "gds_p", "gds1_ncasc", "gm2_ncasc", "gmb2_ncasc", "gds2_ncasc",
-             "gds1_pcasc", "gm2_pcasc", "gmb2_pcasc", "gds2_pcasc")
+             "gds1_pcasc", "gm2_pcasc", "gmb2_pcasc", "gds2_pcasc",
+             "gds_tail", "gds1_load", "gm2_load", "gmb2_load", "gds2_load")
 MARGINS = ("out_ncasc_v", "ref_ncasc_v", "out_pcasc_v", "ref_pcasc_v")
 
 
@@ -74,21 +81,21 @@ def typical(tmp_path_factory):
 
 
 def resistance_of(run: Path, form: str) -> float:
-    name, window = mirror.FORMS[form]
+    name, window, _ = mirror.FORMS[form]
     return mirror.resistance_at(*mirror.read_sweep(run / name), window.middle)
 
 
 # ==============================================================================
 # hand checks at tt
 # ==============================================================================
-@pytest.mark.parametrize("form", ["n", "p"])
+@pytest.mark.parametrize("form", ["n", "p", "tail"])
 def test_plain_rout_against_one_over_gds(typical, form):
     figures, run = typical
     ratio = resistance_of(run, form) * figures[f"gds_{form}"]
     assert PLAIN_BAND[0] < ratio < PLAIN_BAND[1], f"rout x gds = {ratio:.3f}"
 
 
-@pytest.mark.parametrize("form", ["ncasc", "pcasc"])
+@pytest.mark.parametrize("form", ["ncasc", "pcasc", "load"])
 def test_cascode_rout_against_gm_ro_ro(typical, form):
     figures, run = typical
     hand = cascode_hand(*(figures[f"{name}_{form}"] for name in ("gds1", "gm2", "gmb2", "gds2")))

@@ -40,12 +40,14 @@ class Window:
         return (self.low + self.high) / 2
 
 
-# sweep file and window in h of every swept form
+# sweep file, window in h and units of every swept form
 FORMS = {
-    "n":     ("mirror_n.dat",     Window(0.20, 0.30)),
-    "ncasc": ("mirror_ncasc.dat", Window(0.30, 0.90)),
-    "p":     ("mirror_p.dat",     Window(0.30, 0.90)),
-    "pcasc": ("mirror_pcasc.dat", Window(0.35, 0.50)),
+    "n":     ("mirror_n.dat",     Window(0.30, 0.90), 1),
+    "ncasc": ("mirror_ncasc.dat", Window(0.50, 0.90), 1),
+    "p":     ("mirror_p.dat",     Window(0.30, 0.90), 1),
+    "pcasc": ("mirror_pcasc.dat", Window(0.50, 0.90), 1),
+    "tail":  ("mirror_tail.dat",  Window(0.20, 0.30), 2),
+    "load":  ("mirror_load.dat",  Window(0.35, 0.50), 1),
 }
 
 # printed output currents of the ratioed forms, with their units
@@ -198,10 +200,10 @@ def figures_of(folder: Path, log: str) -> dict[str, float]:
     raw = parse_figures(log, ["unit_a"] + [name for name, _ in RATIOED.values()])
     unit_a = raw["unit_a"]
     result = {}
-    for form, (name, window) in FORMS.items():
+    for form, (name, window, units) in FORMS.items():
         heads, currents = read_sweep(folder / name)
         try:
-            single = mirror_figures(heads, currents, window, unit_a)
+            single = mirror_figures(heads, currents, window, unit_a, units)
         except ValueError as error:
             raise ValueError(f"{name}: {error}") from None
         for key, value in single.items():
