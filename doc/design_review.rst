@@ -11,7 +11,7 @@ sauce design review
 
 The plan of the weight stage went through one design review before any design work. It found ten faults, R1 to R10, and the plan was changed for each of them without easing a requirement (*Design review of the sauce plan*). Steps named below are those of the order of work in *sauce architecture*, section 15.
 
-Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Step 2 is built. It holds the common-centroid array tiler cap_array with the weight stage's array and a 1-2-4 array, the centroid check with its fault, an array charge bench, and the project extraction with one junction per drawn well. Step 3 is built. It holds the kT/C rule as code with its transient-noise and .noise checks (*kT/C rule of the capacitor forms*), the density and unit-size study, which chose a unit of W = L = 4 um (*Density and unit size of the capacitors*), the compensation study of the stage with an ideal op-amp and ideal switches (*Compensation study of the weight stage*), the coherent FFT (*Measurement routines*), and a charge-linearity bench of the series unit (*C(V) bench of the MOS capacitor cells*, section 9). Nothing from later steps is built yet.
+Step 1 is built. It holds the MOS capacitor cells (guard_ring, moscap, moscap_series and moscap_parallel) with DRC, LVS and extraction through ``signoff``, the kit's KLayout LVS, the guard-ring check, and a C(V) bench of the three capacitor cells at the three corners with 40 mismatch samples, which reports the odd and even parts of C(V). Step 2 is built. It holds the common-centroid array tiler cap_array with the weight stage's array and a 1-2-4 array, the centroid check with its fault, an array charge bench, and the project extraction with one junction per drawn well. Step 3 is built. It holds the kT/C rule as code with its transient-noise and .noise checks (*kT/C rule of the capacitor forms*), the density and unit-size study, which chose a unit of W = L = 4 um (*Density and unit size of the capacitors*), the compensation study of the stage with an ideal op-amp and ideal switches (*Compensation study of the weight stage*), the coherent FFT (*Measurement routines*), and a charge-linearity bench of the series unit (*C(V) bench of the MOS capacitor cells*, section 9). The first half of step 4 is built. It holds diff_pair and current_mirror for both device types with their offset and mirror benches, the centroid check's transistor mode with the pair_sides_together fault, and two mirrors sized for the op-amp's first stage (*sauce transistor arrays: diff_pair, current_mirror*). The switch and the clock generator of step 4 and everything from later steps are not built yet.
 
 The table gives each finding with the case that fails, its severity, the fix taken in the plan and the test or run that checks it.
 
@@ -75,10 +75,10 @@ The table gives each finding with the case that fails, its severity, the fix tak
      - VCM is a fixed 0.6 V reference at every corner and crossing. The crossings run outside CI before the corners close, and each failure becomes a row or a pending item.
      - Not built yet. Step 7 adds the crossing runs.
 
-2 Later cases C1 to C9
-======================
+2 Later cases C1 to C14
+=======================
 
-Thirteen further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3. C8 and C9 come from the array of step 2, and C10 to C13 from the studies of step 3.
+Fourteen further cases came after the review. C1 and C2 come from a second reading of the plan, with nothing simulated, and each is checked below against the plan as written, by a hand calculation for C1 and by reasoning for C2. C3 and C4 come from the review of step 1's cells and were repaired in step 1's code. C5 to C7 concern the op-amp of step 5 and are listed with their rules in section 2.3. C8 and C9 come from the array of step 2, C10 to C13 from the studies of step 3, and C14 from the mirrors of step 4.
 
 2.1 Output load
 ---------------
@@ -163,3 +163,7 @@ The table gives the rule taken for each case and its status. Pending items are t
      - ngspice 45's trnoise source follows neither ``setseed`` nor ``.option seed``, so two runs of one deck differ, and its variance drifted from 0.99 to 0.90 of its setting over two million values.
      - The kT/C benches use trrandom with the same density, which repeats with its seed. The plan's "trnoise runs" stand on a 'tool:' pending row.
      - A listed miss, ``tests/test_ktc_bench.py::test_trnoise_repeats_with_its_seed`` (xfail), and *kT/C rule of the capacitor forms*.
+   * - C14
+     - At the first stage's 9.5 uA a unit, the default nmos mirror unit of 4 um by 1 um reads -5.1 to -6.1 % of ratio error with its output at 0.25 V under S, and the default pmos cascode gives 0.57 Mohm 0.35 to 0.50 V below the supply at tt, against the 1.9 Mohm that 69 dB at ss_hot needs of the load.
+     - The catalogue holds the op-amp's own first-stage mirrors: current_mirror_tail (nmos, 10 um by 4 um, 2 units) and current_mirror_p_load (pmos, 10 um by 1 um, cascode 10 um by 0.5 um). The default sizes stay as generic cells.
+     - Rows tail_ratio, tail_ratio_mc, tail_headroom, load_rout and load_headroom of ``signoff run signoff/primitives.toml`` (*sauce transistor arrays: diff_pair, current_mirror*, sections 6 and 7).

@@ -85,6 +85,13 @@ def test_ratio_error_at_the_middle():
     assert mirror.mirror_figures(heads, currents, WINDOW, UNIT_A)["ratio_pct"] == pytest.approx(1.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("units, expected", [(2, -1.0), (1, 98.0)])
+def test_ratio_error_of_a_swept_output_counts_its_units(units, expected):
+    heads, currents = sweep(saturated, middle_a=2 * 4.75e-6 * 0.99)
+    figures = mirror.mirror_figures(heads, currents, WINDOW, UNIT_A, units)
+    assert figures["ratio_pct"] == pytest.approx(expected, rel=1e-9)
+
+
 def test_ratio_error_of_a_ratioed_output():
     assert mirror.ratio_error(4 * 4.75e-6 * 0.98, 4, UNIT_A) == pytest.approx(-2.0)
 

@@ -45,6 +45,15 @@ def parse_figures(text: str, names) -> dict[str, float]:
     return figures
 
 
+def run_folder(named: str | None = None) -> Path:
+    """The folder named, or $SIGNOFF_DIR when none is named."""
+    if named:
+        return Path(named)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise BenchError("no run folder named and SIGNOFF_DIR unset")
+
+
 def bench_log(named: str | None = None) -> str:
     """Text of the log named, or of $SIGNOFF_DIR/run.log when none is named."""
     if named:

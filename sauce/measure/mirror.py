@@ -19,12 +19,11 @@ current I_u on IN, which the bench prints as unit_a:
 from __future__ import annotations
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sauce.measure.figures import BenchError, parse_figures
+from sauce.measure.figures import BenchError, parse_figures, run_folder
 
 SATURATION_FRACTION = 0.1
 EDGE_V = 1e-9
@@ -224,12 +223,7 @@ def figures_of(folder: Path, log: str) -> dict[str, float]:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            folder = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise BenchError("no run folder named and SIGNOFF_DIR unset")
+        folder = run_folder(argv[0] if argv else None)
         log = folder / "run.log"
         if not log.is_file():
             raise BenchError(f"no bench log {log}")

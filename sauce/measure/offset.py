@@ -25,13 +25,12 @@ tail_room_p_v is the supply less its highest S.
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy
 
-from sauce.measure.figures import BenchError
+from sauce.measure.figures import BenchError, run_folder
 
 TAIL_A = 19e-6
 TAIL_TOLERANCE = 0.01
@@ -211,13 +210,7 @@ def printed(name: str, value: float) -> str:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if argv:
-            folder = Path(argv[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise BenchError("no folder named and SIGNOFF_DIR unset")
-        figures = figures_of(folder)
+        figures = figures_of(run_folder(argv[0] if argv else None))
     except BenchError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
