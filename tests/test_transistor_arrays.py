@@ -267,7 +267,7 @@ def test_gate_head_above_is_the_moscap_head():
     from sauce.primitives.moscap import gate_head as moscap_head
 
     cell = gf.Component()
-    moscap_head(cell, 0.0, 0.0, 2.0, 0.5)
+    moscap_head(cell, 0.0, 2.0, 0.5)
     found = set()
     for layer in (LAYER.GATPOLY, LAYER.CONT, LAYER.METAL1):
         for polygon in kdb.Region(cell.begin_shapes_rec(cell.kcl.layer(*layer))).each():

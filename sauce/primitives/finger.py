@@ -14,10 +14,10 @@ from dataclasses import dataclass
 
 import gdsfactory as gf
 
-from sauce.devices import SD_EXTENSION, contact_row, mos_body, snap
+from sauce.devices import SD_EXTENSION, mos_body, snap
 from sauce.primitives.draw import VIA_PAD, Box, grow, pin, place_body, rect, tap_ring, via
 from sauce.primitives.guard_ring import WELL_TO_RING, label_box, ring_bottom, substrate_ring
-from sauce.primitives.moscap import BAR_MIN_HALF, HEAD_CONTACT, HEAD_METAL, HEAD_POLY
+from sauce.primitives.moscap import gate_head
 from sauce.tech import LAYER
 from sauce.tech.rules import rule
 
@@ -94,35 +94,6 @@ class Finger:
     def outward(self) -> int:
         """+1 when the gate head points up."""
         return 1 if self.up else -1
-
-
-def span(edge: float, near: float, far: float, up: bool) -> tuple[float, float]:
-    """A y range from `near` to `far` past a channel edge, going up or down."""
-    return (edge + near, edge + far) if up else (edge - far, edge - near)
-
-
-def gate_head(component: gf.Component, x: float, edge: float, l: float, up: bool) -> Box:
-    """Poly head, contacts and Metal1 bar past one end of a channel; returns the bar.
-
-    Drawn upwards it is moscap's gate head; downwards it is its mirror image.
-    """
-    size = rule("Cnt.a")
-    centre = x + SD_EXTENSION + l / 2
-    half = max(l, size + 2 * rule("Cnt.d")) / 2
-    neck = HEAD_CONTACT - rule("Cnt.d")
-    low, high = span(edge, 0, neck, up)
-    rect(component, LAYER.GATPOLY, (x + SD_EXTENSION, low, x + SD_EXTENSION + l, high))
-    low, high = span(edge, neck, HEAD_POLY, up)
-    rect(component, LAYER.GATPOLY, (centre - half, low, centre + half, high))
-    inner = half - rule("Cnt.d")
-    low, high = span(edge, HEAD_CONTACT, HEAD_CONTACT + size, up)
-    for a, b in contact_row(centre - inner, centre + inner):
-        rect(component, LAYER.CONT, (a, low, b, high))
-    reach = max(inner + rule("M1.c1"), BAR_MIN_HALF)
-    low, high = span(edge, *HEAD_METAL, up)
-    bar = (snap(centre - reach), snap(low), snap(centre + reach), snap(high))
-    rect(component, LAYER.METAL1, bar)
-    return bar
 
 
 def place_finger(component: gf.Component, device: str, x: float, y: float, w: float, l: float,

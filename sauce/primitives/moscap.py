@@ -15,9 +15,9 @@ from dataclasses import dataclass
 
 import gdsfactory as gf
 
-from sauce.devices import SD_EXTENSION, mos_body, snap
+from sauce.devices import SD_EXTENSION, contact_row, mos_body, snap
 from sauce.primitives import params
-from sauce.primitives.draw import (TAP_WIDTH, VIA_PAD, Box, contacts_along, grow, pin, place_body,
+from sauce.primitives.draw import (TAP_WIDTH, VIA_PAD, Box, grow, pin, place_body,
                                    rect, shift, tap_ring, via1)
 from sauce.primitives.guard_ring import WELL_TO_RING, label_box, record, ring_bottom, substrate_ring
 from sauce.tech import LAYER
@@ -49,19 +49,32 @@ class Core:
     ring_via_y: float
 
 
-def gate_head(component: gf.Component, dx: float, dy: float, w: float, l: float) -> Box:
-    """Poly head, contacts and Metal1 bar above a channel; returns the bar."""
+def span(edge: float, near: float, far: float, up: bool) -> tuple[float, float]:
+    """A y range from `near` to `far` past a channel edge, going up or down."""
+    return (edge + near, edge + far) if up else (edge - far, edge - near)
+
+
+def gate_head(component: gf.Component, x: float, edge: float, l: float, up: bool = True) -> Box:
+    """Poly head, contacts and Metal1 bar past one end of a channel; returns the bar.
+
+    x is the left edge of the channel's Activ and edge the channel end the head
+    grows from, upwards or, for a transistor array's second row, downwards.
+    """
     size = rule("Cnt.a")
-    centre = SD_EXTENSION + l / 2
+    centre = x + SD_EXTENSION + l / 2
     half = max(l, size + 2 * rule("Cnt.d")) / 2
     neck = HEAD_CONTACT - rule("Cnt.d")
-    rect(component, LAYER.GATPOLY, (dx + SD_EXTENSION, dy + w, dx + SD_EXTENSION + l, dy + w + neck))
-    rect(component, LAYER.GATPOLY, (dx + centre - half, dy + w + neck, dx + centre + half, dy + w + HEAD_POLY))
+    low, high = span(edge, 0, neck, up)
+    rect(component, LAYER.GATPOLY, (x + SD_EXTENSION, low, x + SD_EXTENSION + l, high))
+    low, high = span(edge, neck, HEAD_POLY, up)
+    rect(component, LAYER.GATPOLY, (centre - half, low, centre + half, high))
     inner = half - rule("Cnt.d")
-    contacts_along(component, (dx + centre - inner, dy + w + HEAD_CONTACT,
-                               dx + centre + inner, dy + w + HEAD_CONTACT + size))
+    low, high = span(edge, HEAD_CONTACT, HEAD_CONTACT + size, up)
+    for a, b in contact_row(centre - inner, centre + inner):
+        rect(component, LAYER.CONT, (a, low, b, high))
     reach = max(inner + rule("M1.c1"), BAR_MIN_HALF)
-    bar = (dx + centre - reach, dy + w + HEAD_METAL[0], dx + centre + reach, dy + w + HEAD_METAL[1])
+    low, high = span(edge, *HEAD_METAL, up)
+    bar = (snap(centre - reach), snap(low), snap(centre + reach), snap(high))
     rect(component, LAYER.METAL1, bar)
     return bar
 
@@ -76,7 +89,7 @@ def capacitor_core(component: gf.Component, dx: float, dy: float, w: float, l: f
     """One pmos capacitor with its gate head and n-well tap ring."""
     place_body(component, mos_body("sg13_lv_pmos", w, l, body), dx, dy)
     width = snap(l + 2 * SD_EXTENSION)
-    bar = gate_head(component, dx, dy, w, l)
+    bar = gate_head(component, dx, dy + w, l)
 
     inner = shift(core_inner(w, l), dx, dy)
     ring = tap_ring(component, inner, p_type=False)
@@ -96,7 +109,7 @@ def switch(component: gf.Component, dx: float, dy: float, w: float, l: float, bo
     """nmos reset switch: gate head up, source strip down, drain jog right."""
     place_body(component, mos_body("sg13_lv_nmos", w, l, body), dx, dy)
     width = snap(l + 2 * SD_EXTENSION)
-    bar = gate_head(component, dx, dy, w, l)
+    bar = gate_head(component, dx, dy + w, l)
     strip = rule("Cnt.a")
     drain_x = width - rule("Cnt.c") - strip
     pad = VIA_PAD
