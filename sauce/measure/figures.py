@@ -1,5 +1,5 @@
 # ==============================================================================
-# sauce/measure/figures.py         "name = number" lines of a bench log
+# sauce/measure/figures.py         figures and tables a bench writes
 # ==============================================================================
 from __future__ import annotations
 
@@ -65,3 +65,31 @@ def bench_log(named: str | None = None) -> str:
     if not log.is_file():
         raise BenchError(f"no bench log {log}")
     return log.read_text(errors="replace")
+
+
+def read_columns(path: Path, columns: tuple[str, ...], what: str = "table") -> list[list[float]]:
+    """Rows of a wrdata file whose first line names its columns, every value finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{what} missing: {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{what} {path.name} is empty, with no header")
+    if tuple(lines[0]) != tuple(columns):
+        raise BenchError(f"{what} {path.name} has the header {' '.join(lines[0])}, expected {' '.join(columns)}")
+
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(columns):
+            raise BenchError(f"{what} {path.name} line {number} has {len(words)} values, "
+                             f"expected {len(columns)} columns")
+        values = []
+        for word in words:
+            try:
+                values.append(float(word))
+            except ValueError:
+                raise BenchError(f"{what} {path.name} line {number} is not numeric: {word!r} is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{what} {path.name} line {number} is not finite: {' '.join(words)}")
+        rows.append(values)
+    return rows

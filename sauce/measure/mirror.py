@@ -23,7 +23,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sauce.measure.figures import BenchError, parse_figures, run_folder
+from sauce.measure.figures import BenchError, parse_figures, read_columns, run_folder
 
 SATURATION_FRACTION = 0.1
 EDGE_V = 1e-9
@@ -74,24 +74,8 @@ FIGURES = tuple(f"{kind}_{form}_{unit}" for form in FORMS
 # ==============================================================================
 def read_sweep(path: Path) -> tuple[list[float], list[float]]:
     """h and -I(OUT) of one wrdata file, header line first."""
-    if not path.is_file():
-        raise BenchError(f"sweep file missing: {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0] != ["v-sweep", "iout"]:
-        raise BenchError(f"{path.name}: header is not 'v-sweep iout'")
-    heads, currents = [], []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != 2:
-            raise BenchError(f"{path.name} line {number}: expected 2 columns, read {len(words)}")
-        try:
-            head, current = float(words[0]), float(words[1])
-        except ValueError:
-            raise BenchError(f"{path.name} line {number}: not a number: {' '.join(words)}") from None
-        if not (math.isfinite(head) and math.isfinite(current)):
-            raise BenchError(f"{path.name} line {number}: not finite: {' '.join(words)}")
-        heads.append(head)
-        currents.append(current)
-    return heads, currents
+    rows = read_columns(path, ("v-sweep", "iout"), "sweep file")
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 # ==============================================================================

@@ -24,13 +24,12 @@ tail_room_p_v is the supply less its highest S.
 
 from __future__ import annotations
 
-import math
 import sys
 from pathlib import Path
 
 import numpy
 
-from sauce.measure.figures import BenchError, run_folder
+from sauce.measure.figures import BenchError, read_columns, run_folder
 
 TAIL_A = 19e-6
 TAIL_TOLERANCE = 0.01
@@ -55,30 +54,9 @@ COLUMNS = {
 # ==============================================================================
 def read_table(path: Path, columns: tuple[str, ...]) -> numpy.ndarray:
     """wrdata table with a header of vector names, one column each, as rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"table missing: {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise BenchError(f"table empty: {path}")
-
-    header = tuple(lines[0])
-    if header != columns:
-        raise BenchError(f"table {path.name} has columns {' '.join(header)}, expected {' '.join(columns)}")
-
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(columns):
-            raise BenchError(f"table {path.name} line {number} has {len(words)} values, expected {len(columns)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"table {path.name} line {number} is not numeric: {' '.join(words)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"table {path.name} line {number} is not finite: {' '.join(words)}")
-        rows.append(values)
+    rows = read_columns(path, columns)
     if len(rows) < MINIMUM_ROWS:
-        raise BenchError(f"table {path.name} has {len(rows)} rows, at least {MINIMUM_ROWS} needed")
+        raise BenchError(f"table {Path(path).name} has {len(rows)} rows, at least {MINIMUM_ROWS} needed")
     return numpy.array(rows)
 
 
