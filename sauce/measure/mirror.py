@@ -23,7 +23,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sauce.measure.figures import BenchError, parse_figures, read_columns, run_folder
+from sauce.measure.figures import BenchError, bench_log, parse_figures, read_columns, run_folder
 
 SATURATION_FRACTION = 0.1
 EDGE_V = 1e-9
@@ -208,10 +208,7 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     try:
         folder = run_folder(argv[0] if argv else None)
-        log = folder / "run.log"
-        if not log.is_file():
-            raise BenchError(f"no bench log {log}")
-        figures = figures_of(folder, log.read_text(errors="replace"))
+        figures = figures_of(folder, bench_log(str(folder / "run.log")))
     except (BenchError, ValueError) as error:
         print(f"mirror: {error}", file=sys.stderr)
         return 1
