@@ -57,6 +57,14 @@ def _mirror(name: str, device: str = "sg13_lv_nmos", w: float = 4.0, l: float = 
     return circuits.current_mirror(name, device, w, l, outputs, cascode, cascode_l, dummies)
 
 
+def _tgate(name: str, wn: float = 0.5, wp: float = 1.0, l: float = 0.13, fingers: int = 1) -> Circuit:
+    return circuits.tgate(name, wn, wp, l, fingers)
+
+
+def _clkgen(name: str) -> Circuit:
+    return circuits.clkgen(name)
+
+
 CIRCUITS: dict[str, Callable[..., Circuit]] = {
     "guard_ring": _ring,
     "moscap": _moscap,
@@ -65,6 +73,8 @@ CIRCUITS: dict[str, Callable[..., Circuit]] = {
     "cap_array": _array,
     "diff_pair": _pair,
     "current_mirror": _mirror,
+    "tgate": _tgate,
+    "clkgen": _clkgen,
 }
 
 CATALOGUE: tuple[Entry, ...] = (
@@ -98,6 +108,11 @@ CATALOGUE: tuple[Entry, ...] = (
     Entry("current_mirror_tail", "current_mirror", {"w": 10.0, "l": 4.0, "outputs": (2,)}),
     Entry("current_mirror_p_load", "current_mirror", {"device": "sg13_lv_pmos", "w": 10.0, "l": 1.0,
                                                        "cascode": True}),
+    # switches: the unit's and the 8-unit bit's keep one time constant per bit
+    Entry("tgate", "tgate"),
+    Entry("tgate_unit", "tgate", {"wn": 1.0, "wp": 2.0}),
+    Entry("tgate_x8", "tgate", {"wn": 2.0, "wp": 4.0, "fingers": 4}),
+    Entry("clkgen", "clkgen"),
 )
 
 TRANSISTOR_ARRAYS: tuple[Entry, ...] = tuple(item for item in CATALOGUE if item.cell in ("diff_pair", "current_mirror"))

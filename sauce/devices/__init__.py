@@ -68,6 +68,9 @@ def contact_row(start: float, stop: float) -> list[tuple[float, float]]:
     """Contacts evenly spread from start to stop, at least Cnt.b apart."""
     size = rule("Cnt.a")
     count = int((stop - start - size) // (size + rule("Cnt.b")) + 1)
+    # a span of exactly one contact may come out a rounding error short
+    if count < 1 and stop - start - size > -1e-9:
+        count = 1
     if count < 1:
         raise ValueError(f"no room for a contact between {start} and {stop} um")
     if count == 1:

@@ -26,7 +26,7 @@ from __future__ import annotations
 import math
 import sys
 
-from sauce.measure.figures import BenchError, bench_log, parse_figures
+from sauce.measure.figures import bench_log, parse_figures, post
 
 STEP_V = 0.075
 VCMS = ("055", "060", "075")
@@ -98,15 +98,7 @@ def figures_of(raw: dict[str, float]) -> dict[str, float]:
 # post script
 # ==============================================================================
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        figures = figures_of(parse_figures(bench_log(argv[0] if argv else None), RAW))
-    except (BenchError, ValueError) as error:
-        print(f"charge linearity: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.10g}")
-    return 0
+    return post("charge linearity", lambda named: figures_of(parse_figures(bench_log(named), RAW)), FIGURES, argv)
 
 
 if __name__ == "__main__":

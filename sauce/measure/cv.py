@@ -20,7 +20,7 @@ from __future__ import annotations
 import math
 import sys
 
-from sauce.measure.figures import BenchError, bench_log, parse_figures
+from sauce.measure.figures import bench_log, parse_figures, post
 
 SIGNAL_V = 0.15
 VCMS = ("055", "060", "075")
@@ -71,15 +71,7 @@ def parts_of(figures: dict[str, float]) -> dict[str, float]:
 # post script
 # ==============================================================================
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        figures = parts_of(parse_figures(bench_log(argv[0] if argv else None), RAW))
-    except (BenchError, ValueError) as error:
-        print(f"cv parts: {error}", file=sys.stderr)
-        return 1
-    for name in PARTS:
-        print(f"{name} = {figures[name]:.10g}")
-    return 0
+    return post("cv parts", lambda named: parts_of(parse_figures(bench_log(named), RAW)), PARTS, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,9 @@ from __future__ import annotations
 import math
 import os
 import re
+import sys
 from pathlib import Path
+from typing import Callable
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -93,3 +95,18 @@ def read_columns(path: Path, columns: tuple[str, ...], what: str = "table") -> l
             raise BenchError(f"{what} {path.name} line {number} is not finite: {' '.join(words)}")
         rows.append(values)
     return rows
+
+
+def post(label: str, compute: Callable[[str | None], dict[str, float]], names, argv: list[str] | None = None,
+         printed: Callable[[str, float], str] | None = None) -> int:
+    """Body of a post script: the figures of the named folder or log, or 1 and the reason on stderr."""
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        figures = compute(argv[0] if argv else None)
+    except (BenchError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name in names:
+        text = printed(name, figures[name]) if printed else f"{figures[name]:.10g}"
+        print(f"{name} = {text}")
+    return 0

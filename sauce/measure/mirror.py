@@ -23,7 +23,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sauce.measure.figures import BenchError, bench_log, parse_figures, read_columns, run_folder
+from sauce.measure.figures import bench_log, parse_figures, post, read_columns, run_folder
 
 SATURATION_FRACTION = 0.1
 EDGE_V = 1e-9
@@ -205,16 +205,11 @@ def figures_of(folder: Path, log: str) -> dict[str, float]:
 # post script
 # ==============================================================================
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        folder = run_folder(argv[0] if argv else None)
-        figures = figures_of(folder, bench_log(str(folder / "run.log")))
-    except (BenchError, ValueError) as error:
-        print(f"mirror: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.10g}")
-    return 0
+    def compute(named: str | None) -> dict[str, float]:
+        folder = run_folder(named)
+        return figures_of(folder, bench_log(str(folder / "run.log")))
+
+    return post("mirror", compute, FIGURES, argv)
 
 
 if __name__ == "__main__":

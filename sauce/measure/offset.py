@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy
 
-from sauce.measure.figures import BenchError, read_columns, run_folder
+from sauce.measure.figures import BenchError, post, read_columns, run_folder
 
 TAIL_A = 19e-6
 TAIL_TOLERANCE = 0.01
@@ -186,15 +186,7 @@ def printed(name: str, value: float) -> str:
 # post script
 # ==============================================================================
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        figures = figures_of(run_folder(argv[0] if argv else None))
-    except BenchError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {printed(name, figures[name])}")
-    return 0
+    return post("offset", lambda named: figures_of(run_folder(named)), FIGURES, argv, printed)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 # ==============================================================================
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 from sauce.netlist import Circuit, mos
 
 PMOS = "sg13_lv_pmos"
@@ -112,3 +114,111 @@ def current_mirror(name: str, device: str, w: float, l: float, outputs: tuple[in
             devices.append(mos(f"XC{tag}", device, drains[unit], "CASC", middle, rail, w, cascode_l))
     form = "cascode current mirror" if cascode else "current mirror"
     return Circuit(name, mirror_ports(device, outputs, cascode), devices, title=form)
+
+
+# ------------------------------------------------------------------------------
+# switch and clock generator
+# ------------------------------------------------------------------------------
+# every logic device is at the kit's least length unless a gate kind says otherwise
+LOGIC_L = 0.13
+
+
+def tgate(name: str, wn: float, wp: float, l: float, fingers: int) -> Circuit:
+    # EN drives the nmos fingers and the own inverter, whose output ENB drives
+    # the pmos fingers. The inverter is one finger of each width at LOGIC_L.
+    devices = []
+    for index in range(1, fingers + 1):
+        devices.append(mos(f"XN{index}", NMOS, "A", "EN", "B", "VSS", wn, l))
+    for index in range(1, fingers + 1):
+        devices.append(mos(f"XP{index}", PMOS, "A", "ENB", "B", "VDD", wp, l))
+    devices += [mos("XIN", NMOS, "ENB", "EN", "VSS", "VSS", wn, LOGIC_L),
+                mos("XIP", PMOS, "ENB", "EN", "VDD", "VDD", wp, LOGIC_L)]
+    return Circuit(name, ("A", "B", "EN", "VDD", "VSS"), devices, title="transmission gate with its own inverter")
+
+
+@dataclass(frozen=True)
+class GateKind:
+    """Finger sizes of one kind of logic gate: nmos W, pmos W, L, fingers per device."""
+    wn: float
+    wp: float
+    l: float = LOGIC_L
+    fingers: int = 1
+    inputs: int = 1
+
+
+GATE_KINDS = {
+    "inv":   GateKind(0.5, 1.0),
+    "nand":  GateKind(1.0, 1.0, inputs=2),
+    "delay": GateKind(0.5, 1.0, l=0.9),
+    "drive": GateKind(1.0, 2.0, fingers=2),
+}
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    kind: str
+    inputs: tuple[str, ...]
+    output: str
+
+
+def _phase(index: int, clock: str, feedback: str) -> tuple[Gate, ...]:
+    # NAND of the clock and the other phase's feedback, an early true phase
+    # E, four long delay inverters to the late phase L, the outputs and the
+    # feedback taken from the loaded output itself
+    i = str(index)
+    return (Gate(f"nand{i}", "nand", (feedback, clock), f"N{i}"),
+            Gate(f"early{i}", "inv", (f"N{i}",), f"E{i}"),
+            Gate(f"delay{i}a", "delay", (f"E{i}",), f"D{i}A"),
+            Gate(f"delay{i}b", "delay", (f"D{i}A",), f"D{i}B"),
+            Gate(f"delay{i}c", "delay", (f"D{i}B",), f"D{i}C"),
+            Gate(f"delay{i}d", "delay", (f"D{i}C",), f"L{i}"),
+            Gate(f"pre{i}", "inv", (f"L{i}",), f"M{i}"),
+            Gate(f"out{i}", "drive", (f"M{i}",), f"P{i}"),
+            Gate(f"pre{i}b", "inv", (f"M{i}",), f"K{i}"),
+            Gate(f"out{i}b", "drive", (f"K{i}",), f"P{i}B"),
+            Gate(f"sense{i}", "inv", (f"P{i}",), f"F{i}"))
+
+
+# the row's order, which follows the signal; P1E is P1's late phase AND its early one
+CLKGEN_GATES: tuple[Gate, ...] = (
+    Gate("clockb", "inv", ("CLK",), "CLKB"),
+    *_phase(1, "CLK", "F2"),
+    Gate("nand1e", "nand", ("L1", "E1"), "Q1E"),
+    Gate("out1e", "drive", ("Q1E",), "P1E"),
+    Gate("pre1e", "inv", ("Q1E",), "R1E"),
+    Gate("out1eb", "drive", ("R1E",), "P1EB"),
+    *_phase(2, "CLKB", "F1"),
+)
+
+CLKGEN_PORTS = ("CLK", "P1", "P1B", "P1E", "P1EB", "P2", "P2B", "VDD", "VSS")
+
+
+def gate_devices(gate: Gate) -> list:
+    """The gate's fingers: nmos first, then pmos, each device's fingers in a row.
+
+    An inverter is one nmos and one pmos, a NAND two nmos in series from the
+    output (first input at the top of the stack) and two pmos in parallel.
+    """
+    kind = GATE_KINDS[gate.kind]
+    tag = gate.name.upper()
+    devices = []
+    if kind.inputs == 1:
+        (net,) = gate.inputs
+        for finger in range(1, kind.fingers + 1):
+            devices.append(mos(f"X{tag}_N{finger}", NMOS, gate.output, net, "VSS", "VSS", kind.wn, kind.l))
+        for finger in range(1, kind.fingers + 1):
+            devices.append(mos(f"X{tag}_P{finger}", PMOS, gate.output, net, "VDD", "VDD", kind.wp, kind.l))
+        return devices
+    top, bottom = gate.inputs
+    middle = f"{tag}_S"
+    devices += [mos(f"X{tag}_NA", NMOS, gate.output, top, middle, "VSS", kind.wn, kind.l),
+                mos(f"X{tag}_NB", NMOS, middle, bottom, "VSS", "VSS", kind.wn, kind.l),
+                mos(f"X{tag}_PA", PMOS, gate.output, top, "VDD", "VDD", kind.wp, kind.l),
+                mos(f"X{tag}_PB", PMOS, gate.output, bottom, "VDD", "VDD", kind.wp, kind.l)]
+    return devices
+
+
+def clkgen(name: str) -> Circuit:
+    devices = [device for gate in CLKGEN_GATES for device in gate_devices(gate)]
+    return Circuit(name, CLKGEN_PORTS, devices, title="non-overlapping two-phase clock generator")

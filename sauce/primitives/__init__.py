@@ -15,5 +15,8 @@ from sauce.primitives.moscap import moscap, moscap_parallel, moscap_series  # no
 from sauce.primitives.cap_array import cap_array  # noqa: E402
 from sauce.primitives.diff_pair import diff_pair  # noqa: E402
 from sauce.primitives.current_mirror import current_mirror  # noqa: E402
+from sauce.primitives.tgate import tgate  # noqa: E402
+from sauce.primitives.clkgen import clkgen  # noqa: E402
 
-__all__ = ["guard_ring", "moscap", "moscap_series", "moscap_parallel", "cap_array", "diff_pair", "current_mirror"]
+__all__ = ["guard_ring", "moscap", "moscap_series", "moscap_parallel", "cap_array", "diff_pair", "current_mirror",
+           "tgate", "clkgen"]

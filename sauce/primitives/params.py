@@ -114,6 +114,9 @@ def validate(arguments: dict, devices: tuple[str, ...] = DEVICES, lengths: dict 
 # finger sizes of transistor arrays, in place of the capacitor ranges
 TRANSISTOR_LENGTHS = {"w": FINGER_WIDTH_RANGE, "l": FINGER_LENGTH_RANGE, "cascode_l": FINGER_LENGTH_RANGE}
 
+# switch: each finger's nmos and pmos width, and one length for both
+SWITCH_LENGTHS = {"wn": FINGER_WIDTH_RANGE, "wp": FINGER_WIDTH_RANGE, "l": SWITCH_LENGTH_RANGE}
+
 
 def checked(cell_function=None, *, devices: tuple[str, ...] = DEVICES, lengths: dict | None = None):
     """Validate the arguments before gdsfactory's cell cache is asked.

@@ -35,6 +35,7 @@ RULES: dict[str, float] = {
     "pSD.c1": 0.03,  # enclosure of P+Activ in PWell
     "pSD.d": 0.18,   # space to N+Activ in PWell
     "pSD.d1": 0.03,  # space to N+Activ in NWell
+    "pSD.j": 0.30,   # space to an NFET gate
 
     # Cont
     "Cnt.a": 0.16,   # width, exact

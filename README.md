@@ -41,14 +41,14 @@ gdsfactory is held at 9.45.0, the newest release that runs on Python 3.11
 |---|---|
 | sauce/tech | SG13G2 layer map and rule values, named as in the kit's DRC deck |
 | sauce/devices | sg13_lv_pmos and sg13_lv_nmos bodies, from the kit's PCells or drawn by gdstk |
-| sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel, cap_array (common-centroid array of series units), diff_pair (common-centroid pair), current_mirror (interdigitated, plain or cascode) |
+| sauce/primitives | guard_ring, moscap, moscap_series, moscap_parallel, cap_array (common-centroid array of series units), diff_pair (common-centroid pair), current_mirror (interdigitated, plain or cascode), tgate (transmission gate with its own inverter), clkgen (non-overlapping two-phase clock generator from the project's own inverter and NAND gates, logic.py) |
 | sauce/netlist | SPICE writers that follow each circuit's topology |
-| sauce/measure | ngspice runs of the benches, figures read from their logs, odd and even parts of C(V), harmonics of a transferred charge, coherent FFT, a pair's offset and gm, a mirror's ratio, output resistance and headroom |
+| sauce/measure | ngspice runs of the benches, figures read from their logs, odd and even parts of C(V), harmonics of a transferred charge, coherent FFT, a pair's offset and gm, a mirror's ratio, output resistance and headroom, a switch's on-resistance, leakage and injected charge, the clock generator's gaps, lead and current |
 | sauce/design | the series unit, the parallel pair and the ideal stage predicted from one moscap's C(V); the kit's n-well junction capacitance (wells.py); kT/C of each capacitor form (ktc.py); the unit-size study (unit_size.py); the Pelgrom estimate of a pair's offset from the kit's mismatch parameters (pelgrom.py) |
 | sauce/extract.py | project extraction: Magic's netlist plus one junction per drawn well, into build/extract |
 | sauce/checks | guard-ring check, centroid check of capacitor and transistor arrays, label-net check, kit LVS runner |
 | cells | committed SPICE netlists of the catalogue |
-| benches | ngspice decks and study runners: C(V) and charge linearity of the capacitor cells, charge per capacitor of the weight stage's array, kT/C noise, the ideal stage of the compensation study, the pair's offset and the mirrors' ratio |
+| benches | ngspice decks and study runners: C(V) and charge linearity of the capacitor cells, charge per capacitor of the weight stage's array, kT/C noise, the ideal stage of the compensation study, the pair's offset, the mirrors' ratio, the switches and the clock generator's timing |
 | signoff | configurations, locked limits, the pending list |
 | tests | pytest; tests/cases, tests/fixtures and tests/faults |
 | doc | datasheets, study reports, design review table |
