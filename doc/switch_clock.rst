@@ -184,12 +184,12 @@ The table gives the on-resistance in kohm, the greatest over A = 0.4 to
      - 0.125 / 0.178 / 0.084
 
 The resistance peaks between the rails, where both devices are near
-threshold, at 0.55 V at ss_hot and near 0.6 V at tt. The unit's on-resistance
-at A = 0.6 V and tt (schematic) reads 1.29 times 1 / (gm_n + gm_p), each gm
-from a copy of the device in saturation at the gate-source voltage the
-switch sees, because near threshold the saturated copies gain current from
-drain-induced barrier lowering (``tests/test_switch_bench.py``, band 0.8 to
-1.6).
+threshold: for tgate_unit at 0.53 V at ss_hot, 0.60 V at tt and 0.66 V at
+ff_cold. The unit's on-resistance at A = 0.6 V and tt (schematic) reads 1.29
+times 1 / (gm_n + gm_p), each gm from a copy of the device in saturation at
+the gate-source voltage the switch sees. Near threshold the saturated copies
+gain current from drain-induced barrier lowering, which the closed switch
+does not see (``tests/test_switch_bench.py``, band 0.8 to 1.6).
 
 The table gives the leakage with the switch open, the turn-off time (EN
 falling through vdd/2 to the inverter's output rising through vdd/2), and
