@@ -329,7 +329,8 @@ gap21 is 0.3 to 0.6 ns longer than gap12 in the extracted cell and 0.08 ns
 longer in the schematic at tt. The one difference between the two paths is
 that E1 and L1 also drive P1E's NAND. Most of the current is the charge of
 the loads, six outputs of 300 fF charged to vdd once a period, 2.16 uA at
-1.2 V and 1 MHz against 2.73 uA in all.
+1.2 V and 1 MHz against 2.73 uA in all. The schematic at tt reads 1.22 times
+the loads' charge (``tests/test_clock_bench.py``, band 1.0 to 1.5).
 
 The gap was compared at tt and 1 MHz on the schematic with a count of its
 stages, the feedback inverter, the NAND, the early inverter, four delay

@@ -26,6 +26,12 @@ LOAD_FF = 300
 # as a NAND and a drive-sized inverter into 300 fF at ss_hot, 0.51 ns
 CODE_LOGIC_NS = 0.51
 
+# the supply current at 1 MHz against the loads' charge, six outputs of 300 fF
+# charged to 1.2 V once a period (2.16 uA); the gates' own share adds a fifth
+# at tt (1.22 times), and half or twice the current falls outside the band
+CURRENT_BAND = (1.0, 1.5)
+OUTPUTS = 6
+
 # stages from P1 falling to P2 rising, in order
 PATH = ("sense1", "nand2", "early2", "delay2a", "delay2b", "delay2c", "delay2d", "pre2", "out2")
 
@@ -116,9 +122,17 @@ def test_code_logic_of_the_gap_rows(tmp_path):
     assert logic <= CODE_LOGIC_NS, f"NAND and drive inverter at ss_hot take {logic:.3f} ns"
 
 
+def test_current_against_the_loads_charge(typical):
+    _, figures = typical
+    loads_ua = OUTPUTS * LOAD_FF * 1e-15 * 1.2 * 1e6 * 1e6
+    ratio = figures["idd_ua"] / loads_ua
+    assert CURRENT_BAND[0] < ratio < CURRENT_BAND[1], f"idd / load charge = {ratio:.3f}"
+
+
 def test_band_catches_a_factor_of_two():
     assert not BAND[0] < 0.5 < BAND[1]
     assert not BAND[0] < 2.0 < BAND[1]
+    assert not CURRENT_BAND[0] < 2.0 < CURRENT_BAND[1]
 
 
 def test_phases_never_overlap(typical):
