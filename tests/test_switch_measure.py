@@ -125,7 +125,7 @@ def charge_rows():
     for size in switch.SIZES:
         knots[f"v({switch.INVERTERS[size]}.enb)"] = enb_knots(DELAYS_NS[size])
     for name in switch.CHARGES:
-        knots[f"v({switch.NODES[name]})"] = node_knots(STEPS_MV[name])
+        knots[f"v({switch.CHARGES[name][0]})"] = node_knots(STEPS_MV[name])
     for name in switch.CHARGES:
         knots[f"ia_{name}"] = current_knots(CURRENTS_UA[name])
     grid = grid_of(*knots.values())

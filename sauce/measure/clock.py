@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy
 
 from sauce.measure.figures import BenchError, post, read_columns, run_folder
-from sauce.measure.switch import check_rising, crossing, integral
+from sauce.measure.waves import check_rising, crossing, edges, integral
 
 COLUMNS = ("time", "v(clk)", "v(p1)", "v(p1b)", "v(p1e)", "v(p1eb)", "v(p2)", "v(p2b)", "idd")
 FIGURES = ("gap21_ns", "gap12_ns", "lead_ns", "high1_ns", "high1e_ns", "high2_ns",
@@ -62,18 +62,6 @@ def read_waves(path: Path) -> Waves:
 # ==============================================================================
 # arithmetic
 # ==============================================================================
-def edges(time, values, level: float, falling: bool) -> list[float]:
-    """Every crossing of level in one sense, in order."""
-    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
-    before, after = values[:-1], values[1:]
-    if falling:
-        found = numpy.flatnonzero((before > level) & (after <= level))
-    else:
-        found = numpy.flatnonzero((before < level) & (after >= level))
-    return [float(time[index] + (level - values[index]) / (values[index + 1] - values[index])
-                  * (time[index + 1] - time[index])) for index in found]
-
-
 def next_edge(waves: Waves, name: str, level: float, after: float, falling: bool) -> float:
     try:
         return crossing(waves.time, waves.volts[name], level, after, falling)

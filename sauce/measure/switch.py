@@ -39,6 +39,7 @@ from pathlib import Path
 import numpy
 
 from sauce.measure.figures import BenchError, bench_log, parse_figures, post, read_columns, run_folder
+from sauce.measure.waves import check_rising, crossing, integral, value_at
 
 SIZES = ("default", "unit", "x8")
 WINDOW_V = (0.4, 0.8)
@@ -51,25 +52,23 @@ BEFORE_NS = 0.1
 HELD_NS = 38.0
 SETTLED_NS = 65.0
 
-# capacitor on B of each switch of the transient, fF, and its size
+# node B of each switch of the transient and its capacitor, fF
 CHARGES = {
-    "default":  ("default", 52.0),
-    "unit":     ("unit", 52.0),
-    "unit4":    ("unit", 92.0),
-    "x8":       ("x8", 416.0),
-    "x84":      ("x8", 736.0),
-    "unitl":    ("unit", 52.0),
-    "unith":    ("unit", 52.0),
-    "x8l":      ("x8", 416.0),
-    "x8h":      ("x8", 416.0),
+    "default":  ("qbd", 52.0),
+    "unit":     ("qbu", 52.0),
+    "unit4":    ("qbu4", 92.0),
+    "x8":       ("qb8", 416.0),
+    "x84":      ("qb84", 736.0),
+    "unitl":    ("qbul", 52.0),
+    "unith":    ("qbuh", 52.0),
+    "x8l":      ("qb8l", 416.0),
+    "x8h":      ("qb8h", 416.0),
 }
-NODES = {"default": "qbd", "unit": "qbu", "unit4": "qbu4", "x8": "qb8", "x84": "qb84",
-         "unitl": "qbul", "unith": "qbuh", "x8l": "qb8l", "x8h": "qb8h"}
 INVERTERS = {"default": "xqd", "unit": "xqu", "x8": "xq8"}
 
 RON_COLUMNS = ("v-sweep", "v(sig)", "r_default", "r_unit", "r_x8")
 CHARGE_COLUMNS = (("time", "v(en)", "ien_x8", "irst") + tuple(f"v({INVERTERS[size]}.enb)" for size in SIZES)
-                  + tuple(f"v({NODES[name]})" for name in CHARGES) + tuple(f"ia_{name}" for name in CHARGES))
+                  + tuple(f"v({node})" for node, _ in CHARGES.values()) + tuple(f"ia_{name}" for name in CHARGES))
 LEAKS = tuple(f"leak_{size}_a" for size in SIZES) + tuple(f"leak_back_{size}_a" for size in SIZES)
 
 FIGURES = (tuple(f"{kind}_{size}_{unit}" for size in SIZES
@@ -82,12 +81,6 @@ FIGURES = (tuple(f"{kind}_{size}_{unit}" for size in SIZES
 # ==============================================================================
 # arithmetic
 # ==============================================================================
-def check_rising(values, what: str) -> None:
-    for before, after in zip(values, values[1:]):
-        if not after > before:
-            raise ValueError(f"{what} does not rise at {after:g}")
-
-
 def worst_resistance(volts, ohms, window: tuple[float, float] = WINDOW_V) -> float:
     """Greatest resistance over the window, its edges interpolated."""
     volts, ohms = numpy.asarray(volts, dtype=float), numpy.asarray(ohms, dtype=float)
@@ -116,40 +109,6 @@ def worst_leak(forward_a: float, back_a: float) -> float:
         if not math.isfinite(value):
             raise ValueError(f"leakage {value!r} is not finite")
     return max(abs(forward_a), abs(back_a)) * 1e12
-
-
-def crossing(times, values, level: float, after: float, falling: bool) -> float:
-    """First time after `after` at which values cross level in the sense asked."""
-    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
-    for index in range(len(times) - 1):
-        if times[index + 1] <= after:
-            continue
-        a, b = values[index], values[index + 1]
-        if (falling and a > level >= b) or (not falling and a < level <= b):
-            weight = (level - a) / (b - a)
-            time = float(times[index] + weight * (times[index + 1] - times[index]))
-            if time > after:
-                return time
-    sense = "falling" if falling else "rising"
-    raise ValueError(f"no {sense} crossing of {level:g} V after {after * 1e9:g} ns")
-
-
-def value_at(times, values, time: float) -> float:
-    times = numpy.asarray(times, dtype=float)
-    if not times[0] <= time <= times[-1]:
-        raise ValueError(f"{time * 1e9:g} ns lies outside the transient")
-    return float(numpy.interp(time, times, numpy.asarray(values, dtype=float)))
-
-
-def integral(times, values, start: float, stop: float) -> float:
-    """Trapezoidal integral from start to stop, both ends interpolated."""
-    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
-    if not times[0] <= start < stop <= times[-1]:
-        raise ValueError(f"{start * 1e9:g} to {stop * 1e9:g} ns is not inside the transient")
-    inside = (times > start) & (times < stop)
-    grid = numpy.concatenate(([start], times[inside], [stop]))
-    samples = numpy.interp(grid, times, values)
-    return float(numpy.sum((grid[1:] - grid[:-1]) * (samples[1:] + samples[:-1]) / 2))
 
 
 def held_charge(times, node, capacitance_ff: float) -> float:
@@ -201,8 +160,8 @@ def figures_of(folder: Path, log: str, vdd: float | None = None) -> dict[str, fl
     start, stop = (CLOSE_NS - BEFORE_NS) * 1e-9, SETTLED_NS * 1e-9
     for name, column in (("cen_x8_ff", "ien_x8"), ("crst_ff", "irst")):
         result[name] = integral(times, table[:, index[column]], start, stop) / vdd * 1e15
-    for name, (_, capacitance) in CHARGES.items():
-        node = table[:, index[f"v({NODES[name]})"]]
+    for name, (net, capacitance) in CHARGES.items():
+        node = table[:, index[f"v({net})"]]
         result[f"qoff_{name}_fc"] = held_charge(times, node, capacitance)
         result[f"qon_{name}_fc"] = drawn_charge(times, node, table[:, index[f"ia_{name}"]], capacitance)
     return result
