@@ -33,18 +33,11 @@ Xl8    hi l8 0 vdd 0 tgate_x8
 * ------------------------------------------------------------------------------
 * injected charge: A driven, B on the capacitor of the bit it drives
 * ------------------------------------------------------------------------------
-* EN opens at 20 ns and closes at 40 ns with 0.2 ns ramps, the clock
-* generator's loaded edge. Capacitors: the issue's 3 um unit of 52 fF and
-* 8 of them, and the 4 um unit of the weight stage, 92 fF and 8 of them.
+* EN opens every switch at 20 ns and closes it at 40 ns with 0.2 ns ramps,
+* the clock generator's loaded edge. Capacitors: the primitives' 3 um unit of
+* 52 fF and 8 of them, and the weight stage's 4 um unit, 92 fF and 8 of them.
 Ven    en     0   pwl(0 {vdd} 20n {vdd} 20.2n 0 40n 0 40.2n {vdd})
 Vmid   mid    0   0.6
-
-* EN of one x8 switch on its own source, and the gate of one node-A reset
-* switch (the array's nmos, 0.5 um by 0.13 um, node A at VSS), to read the
-* charge each edge takes from the clock generator
-Ven8   en8    0   pwl(0 {vdd} 20n {vdd} 20.2n 0 40n 0 40.2n {vdd})
-Vrst   rst    0   pwl(0 {vdd} 20n {vdd} 20.2n 0 40n 0 40.2n {vdd})
-Xrst   0 rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 Vlow   low    0   0.45
 Vhigh  high   0   0.75
 Vqd    qad    mid 0
@@ -65,6 +58,14 @@ Xqul   qaul qbul en vdd 0 tgate_unit
 Xquh   qauh qbuh en vdd 0 tgate_unit
 Xq8l   qa8l qb8l en vdd 0 tgate_x8
 Xq8h   qa8h qb8h en vdd 0 tgate_x8
+
+* EN of one x8 switch on its own source, and the gate of one node-A reset
+* switch (the array's nmos, 0.5 um by 0.13 um, node A at VSS), to read the
+* charge each edge takes from the clock generator
+Ven8   en8    0   pwl(0 {vdd} 20n {vdd} 20.2n 0 40n 0 40.2n {vdd})
+Vrst   rst    0   pwl(0 {vdd} 20n {vdd} 20.2n 0 40n 0 40.2n {vdd})
+Xrst   0 rst 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 Cqd    qbd  0 52f
 Cqu    qbu  0 52f
 Cqu4   qbu4 0 92f
