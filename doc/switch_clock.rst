@@ -263,8 +263,9 @@ moves later, through the inverter, so B rises when the switch opens: 5.9 mV
 on the unit's 52 fF and 5.7 mV on the x8's 416 fF at tt. The charge hardly
 depends on the capacitor, and it grows with A, where the nmos carries less of
 the channel. Over 40 fixed-seed mismatch samples at tt the spread is small:
-sigma of qoff 0.0038 fC (unit, 52 fF) and 0.0124 fC (x8, 416 fF), of qon
-0.0081 and 0.0259 fC. In the stage every plate is driven again by its next
+sigma of qoff 0.0047 fC (unit, 52 fF) and 0.0097 fC (x8, 416 fF), of qon
+0.0095 and 0.0242 fC. The samples draw each device of the deck in its order,
+so these figures move when the deck's devices are reordered. In the stage every plate is driven again by its next
 switch before a phase ends, so a plate switch's charge leaves no error in the
 sampled output. Node A is the node that floats, and its reset switch opens on
 P1E first (section 6).
