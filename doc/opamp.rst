@@ -78,8 +78,12 @@ The table gives the reasons for each choice.
 
 The op-amp in the phase-2 network has a second operating point with both
 outputs at VSS and the tail starved. The benches hold the summing nodes at
-VCM for the operating point (sections 7 and 8). In the stage, phase 1 sets
-the summing nodes, which the phase-1 issue measures.
+VCM for the operating point (sections 7 and 8). In the clocked stage no
+phase holds the summing nodes at DC. At power-up and when IBIAS returns the
+op-amp comes up in this state, and the holding capacitor's refresh of the
+summing nodes brings it out and to its settled operating point only over
+many clock periods. Outputs taken before then are wrong, and how long this
+takes has not been measured.
 
 2 Ports and parameters
 ======================
@@ -468,13 +472,16 @@ The next table gives the figures of the same run that no row judges.
      - 170.0
      - 183.0
 
-The supply current leaves 12 uA of row 6's 200 uA to the clock generator
-and the code logic at ff_cold, against the 5 uA the unit-size study keeps
-for them (3.04 uA for clkgen at 1 MHz, *sauce switch and clock generator*).
-The 0.6 V step settles in 58 to 72 ns, well inside the 190 ns that row 5
-leaves a phase. The settling model of sauce/design/opamp.py gives 62.8 ns at
-tt from the bench's crossover and the second stage's slew rate, against
-67.6 ns (``tests/test_loopgain_check.py``, band 0.6 to 1.6).
+The supply current leaves 12 uA of row 6's 200 uA to the clock generator and
+the code logic at ff_cold, against the 5 uA the unit-size study keeps for
+them (3.04 uA for clkgen at 1 MHz, *sauce switch and clock generator*). At
+the three corners the 0.6 V step settles in 58 to 72 ns in this network,
+whose capacitors do not leak. In the switched stage at ff, 85 C the leakage
+of node A's reset switches makes the output drift by more than 0.1 % within
+phase 2, so row 5 fails there (signoff/pending). The settling model of
+sauce/design/opamp.py gives 62.8 ns at tt from the bench's crossover and the
+second stage's slew rate, against 67.6 ns (``tests/test_loopgain_check.py``,
+band 0.6 to 1.6).
 
 7 Figures at the 3 um unit
 ==========================
@@ -661,13 +668,13 @@ The phase-1 loop's 60 dB at 10 Hz is the op-amp's gain times 0.078.
 change in the switched schematic network of one stage: two
 cap_array_stage_4u halves whose node A resets on P1E, tgate switches on
 every input bit's and feedback net's plates (tgate_x8 for B2, B3 and CF,
-tgate_unit otherwise), the holding capacitors, and a next stage's array on
-each output. The clock runs at 1 MHz with 5 ns gaps and P1E falling 2 ns
-ahead of P1, and the input holds +0.32 V differential. The second period is
-read. Resetting the input and feedback units returns the charge that phase 2
-moved, so the output ideally holds its phase-2 value through phase 1 (thesis,
-section 6.4.8). The table gives the signoff run's figures (bench
-phase_change).
+tgate_unit otherwise), the holding capacitors, and a next stage's array held
+on each output in both phases. The clock runs at 1 MHz with 5 ns gaps and
+P1E falling 2 ns ahead of P1, and the input holds +0.32 V differential. The
+second period is read. Resetting the input and feedback units returns the
+charge that phase 2 moved, so the output ideally holds its phase-2 value
+through phase 1 (thesis, section 6.4.8). The table gives the signoff run's
+figures (bench phase_change).
 
 .. list-table:: Phase change, 4 um unit
    :header-rows: 1
@@ -703,11 +710,15 @@ phase_change).
 
 At code 15 the output leaves its value by about 20 mV at the edge of
 phase 1, while the plates and node A switch, and returns within the phase.
-At code 1 it moves by 0.2 mV. Recovery into phase 2 takes 19 to 47 ns, well
-inside the 190 ns of row 5. The common mode settles within 1 mV in about
-11 ns, against the row's 190 ns. ``tests/test_phase_change_bench.py`` checks
-the switch wiring of codes 1 and 15, the clock's gaps and the reading of a
-synthetic record against hand values.
+A following stage that switches its array onto the output at the start of
+phase 1, as neighbouring stages on opposite phases do, kicks the output far
+more. At the 4 um unit that kick does not settle to 0.1 % within 200 ns at
+ss, 1.08 V, -40 C or at ff, 85 C, 1.32 V. At code 1 the output moves by
+0.2 mV. Recovery into phase 2 takes 19 to 47 ns, well inside the 190 ns of
+row 5. The common mode settles within 1 mV in about 11 ns, against the
+row's 190 ns. ``tests/test_phase_change_bench.py`` checks the switch wiring
+of codes 1 and 15, the clock's gaps and the reading of a synthetic record
+against hand values.
 
 10 Step bench
 =============
